@@ -1,0 +1,1 @@
+"""maltau: excitatory synaptic input on SKY130."""
