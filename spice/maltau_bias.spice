@@ -30,6 +30,11 @@ xm8 pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps
 xm9 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm10 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* START-UP
+* Every branch above hangs on ncas, so the mirror has a stable state with no current.
+* A long PMOS that is always on trickles about 0.3 uA into the ncas diode to leave it.
+xm11 ncas vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * WIRE LOADS
 * lines run about 150 um to the OTA and the transconductor
 cw1 nbias vss 15f

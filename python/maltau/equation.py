@@ -1,0 +1,82 @@
+"""Checking isyn against g(t) = baseline + gain * sum of q_f exp(-(t - t_f)/tau)."""
+
+import numpy as np
+
+from maltau.fit import FitError
+
+PULSE = 10e-9
+BLANK = 30e-9
+
+
+def cycle_means(time, value, period, start, stop):
+    """Mean of value over each whole clock period from start to stop."""
+    edges = np.arange(start, stop - period / 2, period)
+    if len(edges) < 4:
+        raise FitError("fewer than four clock periods to compare")
+    ends = edges + period
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    at = lambda moments: np.interp(moments, time, integral)
+    return edges, (at(ends) - at(edges)) / period
+
+
+def response(edges, period, events, charges, tau):
+    """Mean over each period of sum of q exp(-(t - t_f)/tau) for t after t_f."""
+    total = np.zeros_like(edges)
+    for moment, charge in zip(events, charges):
+        start = np.maximum(edges, moment)
+        end = edges + period
+        active = end > moment
+        piece = tau * (np.exp(-(start[active] - moment) / tau) - np.exp(-(end[active] - moment) / tau))
+        total[active] += charge * piece / period
+    return total
+
+
+def blanked(edges, period, events):
+    """Periods that overlap a pulse or the 30 ns after it."""
+    mask = np.zeros(len(edges), dtype=bool)
+    for moment in events:
+        mask |= (edges < moment + PULSE + BLANK) & (edges + period > moment)
+    return mask
+
+
+def check(time, current, events, charges, period, start, stop, tau_guess):
+    """Fit gain, tau and baseline; return worst error over peak in %, tau and gain."""
+    events = np.asarray(events, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(events) == 0 or len(events) != len(charges):
+        raise FitError("events and charges do not match")
+    if np.any(charges <= 0):
+        raise FitError("an event delivered no charge")
+    edges, measured = cycle_means(time, current, period, start, stop)
+    keep = ~blanked(edges, period, events)
+    if np.count_nonzero(keep) < 10:
+        raise FitError("too few periods left after blanking")
+
+    def solve(tau):
+        shape = response(edges, period, events, charges, tau)
+        basis = np.column_stack([np.ones(np.count_nonzero(keep)), shape[keep]])
+        (baseline, gain), *_ = np.linalg.lstsq(basis, measured[keep], rcond=None)
+        model = baseline + gain * shape
+        return np.sum((model[keep] - measured[keep]) ** 2), model, baseline, gain
+
+    grid = tau_guess * np.logspace(-0.5, 0.5, 201)
+    costs = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise FitError("fitted tau lies at the edge of the search range")
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    tau = (low + high) / 2
+    _, model, baseline, gain = solve(tau)
+    if gain <= 0:
+        raise FitError("fitted gain is not positive")
+    peak = np.max(model[keep] - baseline)
+    error = np.max(np.abs(model[keep] - measured[keep])) / peak * 100
+    return error, tau, gain

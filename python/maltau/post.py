@@ -1,0 +1,229 @@
+"""Figures of the transient benches, from the waveforms a deck wrote in its run folder.
+
+Usage: python3 -m maltau.post BENCH [FOLDER]; FOLDER defaults to $SIGNOFF_DIR.
+Prints "name = value" lines. Any missing or garbled input is an error and prints no figure.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from maltau import equation, fit, waveform, worst
+
+UNIT_RATIO = 160  # C_int over one bank unit
+PHASE = "v(xh.xdut.phi1)"
+CODE_BITS = [f"v(xh.code_{bit})" for bit in range(4)]
+
+
+def strobes(time, columns, names):
+    level = np.max(columns[PHASE]) / 2
+    edges = fit.falling_edges(time, columns[PHASE], level) - 0.5e-9
+    edges = edges[(edges > time[0]) & (edges < time[-1])]
+    if len(edges) < 3:
+        raise fit.FitError("fewer than three strobes: the clock generator never switched")
+    return edges, {name: np.interp(edges, time, columns[name]) for name in names}
+
+
+def codes(sampled, vdd):
+    bits = [(sampled[name] > vdd / 2).astype(int) for name in CODE_BITS]
+    return sum(bit << index for index, bit in enumerate(bits))
+
+
+def event_windows(time, enable):
+    """Start and end of each event from the gate enable."""
+    on = enable > 0.5
+    starts = time[1:][on[1:] & ~on[:-1]]
+    ends = time[1:][~on[1:] & on[:-1]]
+    if len(starts) != len(ends):
+        raise fit.FitError("an event is cut off by the end of the record")
+    return starts, ends
+
+
+def segments(edges, code):
+    """Runs of strobes with one code: (code, first index, last index + 1)."""
+    change = np.flatnonzero(np.diff(code)) + 1
+    bounds = np.concatenate([[0], change, [len(code)]])
+    return [(int(code[a]), a, b) for a, b in zip(bounds[:-1], bounds[1:])]
+
+
+def nominal_tau(code, period):
+    return UNIT_RATIO * period / code
+
+
+def tau_figures(folder):
+    names = ["v(xh.vint)", "v(xh.vref)", PHASE, "v(en)"] + CODE_BITS
+    time, columns = waveform.read(folder / "tau.txt", names)
+    vdd = np.max(columns[PHASE])
+    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.vref)"] + CODE_BITS)
+    period = float(np.median(np.diff(edges)))
+    code = codes(sampled, vdd)
+    _, event_ends = event_windows(time, columns["v(en)"])
+    figures = {}
+    for value, first, last in segments(edges, code):
+        if value not in (1, 4, 15):
+            continue
+        later = event_ends[(event_ends > edges[first]) & (event_ends < edges[last - 1])]
+        if len(later) == 0:
+            continue
+        keep = np.arange(first, last)
+        keep = keep[edges[keep] > later.max() + equation.BLANK]
+        tau, rest, amplitude = fit.decay(edges[keep], sampled["v(xh.vint)"][keep], period)
+        figures[f"tau_error_code{value}_pct"] = (tau / nominal_tau(value, period) - 1) * 100
+        figures[f"rest_code{value}_mv"] = (rest - np.mean(sampled["v(xh.vref)"][keep])) * 1e3
+        if value in (1, 15):
+            values = sampled["v(xh.vint)"][keep]
+            high = fit.local_tau(values, rest, period, 0.4)
+            low = fit.local_tau(values, rest, period, 0.04)
+            figures[f"swing_code{value}_pct"] = (high / low - 1) * 100
+    expected = ["tau_error_code1_pct", "tau_error_code4_pct", "tau_error_code15_pct",
+                "swing_code1_pct", "swing_code15_pct"]
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise fit.FitError(f"no decay found for {', '.join(missing)}")
+    return figures
+
+
+def sum_figures(folder):
+    names = ["v(xh.vint)", PHASE, "v(en)"]
+    records = {}
+    for part in ("base", "single", "train"):
+        time, columns = waveform.read(folder / f"sum_{part}.txt", names)
+        edges, sampled = strobes(time, columns, ["v(xh.vint)"])
+        starts, _ = event_windows(time, columns["v(en)"])
+        records[part] = (edges, sampled["v(xh.vint)"], starts)
+    length = min(len(record[1]) for record in records.values())
+    base, single, train = (records[part][1][:length] for part in ("base", "single", "train"))
+    edges = records["train"][0][:length]
+    period = float(np.median(np.diff(edges)))
+    single_starts, train_starts = records["single"][2], records["train"][2]
+    if len(single_starts) != 1 or len(train_starts) < 2:
+        raise fit.FitError(f"expected one event and a train, found {len(single_starts)} and {len(train_starts)}")
+    one = single - base
+    linear = np.zeros(length)
+    for start in train_starts:
+        shift = int(round((start - single_starts[0]) / period))
+        if abs((start - single_starts[0]) / period - shift) > 0.05:
+            raise fit.FitError("train events are not on whole clock periods")
+        linear[shift:] += one[:length - shift]
+    measured = train - base
+    after = edges > train_starts[0]
+    peak = np.max(linear[after])
+    return {
+        "sum_error_pct": np.max(np.abs(measured[after] - linear[after])) / peak * 100,
+        "sum_peak_mv": peak * 1e3,
+        "sum_events": len(train_starts),
+    }
+
+
+def offset_figures(folder):
+    names = ["v(xh.vint)", "v(xh.vref)", PHASE] + CODE_BITS
+    time, columns = waveform.read(folder / "offset.txt", names)
+    vdd = np.max(columns[PHASE])
+    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.vref)"] + CODE_BITS)
+    code = codes(sampled, vdd)
+    figures = {}
+    for value, first, last in segments(edges, code):
+        if value == 0:
+            continue
+        # the first strobe of a segment may still carry the old code in phi2
+        keep = slice(first + 1, last)
+        ratio = UNIT_RATIO / (UNIT_RATIO + value)
+        rest = fit.asymptote(sampled["v(xh.vint)"][keep], ratio)
+        figures[value] = (rest - np.mean(sampled["v(xh.vref)"][keep])) * 1e3
+    missing = [value for value in range(1, 16) if value not in figures]
+    if missing:
+        raise fit.FitError(f"no rest found for codes {missing}")
+    return {f"offset_code{value}_mv": figures[value] for value in range(1, 16)}
+
+
+def startup_figures(folder):
+    names = ["v(xh.vint)", "v(xh.vref)", PHASE]
+    time, columns = waveform.read(folder / "startup.txt", names)
+    edges, sampled = strobes(time, columns, ["v(xh.vint)"])
+    values = sampled["v(xh.vint)"]
+    if len(values) < 60:
+        raise fit.FitError("too few cycles to find the rest")
+    rest = np.mean(values[-10:])
+    if np.ptp(values[-30:]) > 3e-3:
+        raise fit.FitError("vint has not settled by the end of the record")
+    outside = np.flatnonzero(np.abs(values - rest) > 15e-3)
+    settle = edges[outside[-1] + 1] if len(outside) else edges[0]
+    return {"settle_us": settle * 1e6, "rest_mv": (rest - columns["v(xh.vref)"][-1]) * 1e3}
+
+
+TRAIN_COLUMNS = ["v(xh.vint)", PHASE, "v(en)", "@v.xh.xsynapse.vsink[i]",
+                 "@v.xh.xmembrane.vmeter[i]"] + CODE_BITS
+
+
+def train_error(path):
+    """Worst error over peak in % of one train record, with its fitted tau."""
+    time, columns = waveform.read(path, TRAIN_COLUMNS)
+    vdd = np.max(columns[PHASE])
+    edges, sampled = strobes(time, columns, CODE_BITS)
+    starts, ends = event_windows(time, columns["v(en)"])
+    if len(starts) == 0:
+        raise fit.FitError(f"{path}: no events")
+    first = np.searchsorted(edges, starts[0])
+    period = float(np.median(np.diff(edges[first:])))
+    code = int(codes(sampled, vdd)[first])
+    if code == 0:
+        raise fit.FitError(f"{path}: code 0 during the train")
+    sink = columns["@v.xh.xsynapse.vsink[i]"]
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (sink[1:] + sink[:-1]) / 2)])
+    charges = np.interp(ends + 1e-9, time, integral) - np.interp(starts - 1e-9, time, integral)
+    error, tau, gain = equation.check(
+        time, columns["@v.xh.xmembrane.vmeter[i]"], starts, charges, period,
+        start=starts[0] - 10 * period, stop=time[-1], tau_guess=nominal_tau(code, period))
+    return error, tau / nominal_tau(code, period)
+
+
+def train_tt_figures(folder):
+    slow, slow_ratio = train_error(folder / "train_slow.txt")
+    fast, fast_ratio = train_error(folder / "train_fast.txt")
+    return {
+        "error_pct": worst.largest([slow, fast]),
+        "error_slow_pct": slow,
+        "error_fast_pct": fast,
+        "tau_ratio_slow": slow_ratio,
+        "tau_ratio_fast": fast_ratio,
+    }
+
+
+def train_figures(folder):
+    error, ratio = train_error(folder / "train.txt")
+    return {"error_pct": error, "tau_ratio": ratio}
+
+
+BENCHES = {
+    "tau": tau_figures,
+    "sum": sum_figures,
+    "offset": offset_figures,
+    "startup": startup_figures,
+    "train_tt": train_tt_figures,
+    "train": train_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m maltau.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"error: no run folder {folder!s}", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (waveform.WaveformError, fit.FitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+* maltau_ota: folded-cascode OTA of the integrator
+
+.subckt maltau_ota vdd vss inp inn out nbias ncas pbias pcas
+
+* TAIL
+* 18 unit sources of the pbias line, 90 uA
+xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=216 l=2 nf=18 ad=31.32 as=34.8 pd=221.2 ps=245.8
+* unit density, so pcas leaves the tail source 0.25 V
+xtailc cs pcas tail vdd sky130_fd_pr__pfet_01v8 w=216 l=0.5 nf=18 ad=31.32 as=34.8 pd=221.2 ps=245.8
+
+* INPUT PAIR
+* Each half sits in its own n-well tied to cs. W x L = 240 um^2 keeps the pair at 1 mV sigma,
+* and L = 1 halves its gds on the folding nodes against L = 0.5 at gm/ID near 15.
+xinp fa inp cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1
+xinn fb inn cs cs sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=12 ad=34.8 as=40.6 pd=243.5 ps=284.1
+
+* SINKS
+* 17 unit sinks of the nbias line, about 95 uA at 0.23 V drain
+xsinka fa nbias vss vss sky130_fd_pr__nfet_01v8 w=68 l=2 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.7
+xsinkb fb nbias vss vss sky130_fd_pr__nfet_01v8 w=68 l=2 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.7
+
+* NMOS CASCODES
+* A quarter of the unit density, so ncas puts the folding nodes near 0.23 V. The sinks then
+* clear VDSAT by 80 mV and the cascode keeps 50 mV down to out = 0.35 V.
+xcasa mg ncas fa vss sky130_fd_pr__nfet_01v8 w=208 l=0.75 nf=16 ad=30.16 as=33.93 pd=212.6 ps=239.2
+xcasb out ncas fb vss sky130_fd_pr__nfet_01v8 w=208 l=0.75 nf=16 ad=30.16 as=33.93 pd=212.6 ps=239.2
+
+* MIRROR LOAD
+* short L for a mirror pole above 300 MHz, W x L = 16 um^2 for 1.7 mV input-referred
+xmira ma mg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmirb mb mg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* about the unit density at 50 uA, so pcas leaves the mirror 0.27 V of VSD
+xmca mg pcas ma vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+xmcb out pcas mb vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+
+* WIRE LOADS
+cw_fa fa vss 4f    ; 25 um from the pair to the sink
+cw_fb fb vss 4f    ; 25 um from the pair to the sink
+cw_mg mg vss 5f    ; 30 um across the mirror
+cw_out out vss 8f  ; 50 um to the block edge
+
+.ends maltau_ota
