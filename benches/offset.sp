@@ -1,4 +1,9 @@
 maltau offset: rest of vint at codes 15 down to 1, 100 MHz
+.include spice/maltau_bias.spice
+.include spice/maltau_ota.spice
+.include spice/maltau_bank.spice
+.include spice/maltau_clkgen.spice
+.include spice/maltau_gm.spice
 .include spice/maltau_core.spice
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice

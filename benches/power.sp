@@ -1,4 +1,9 @@
 maltau power: supply power at 100 MHz and code 15 after settling
+.include spice/maltau_bias.spice
+.include spice/maltau_ota.spice
+.include spice/maltau_bank.spice
+.include spice/maltau_clkgen.spice
+.include spice/maltau_gm.spice
 .include spice/maltau_core.spice
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice

@@ -1,4 +1,9 @@
 maltau startup: supply ramp in 1 us with the clock running, code 15, 100 MHz
+.include spice/maltau_bias.spice
+.include spice/maltau_ota.spice
+.include spice/maltau_bank.spice
+.include spice/maltau_clkgen.spice
+.include spice/maltau_gm.spice
 .include spice/maltau_core.spice
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice

@@ -1,4 +1,9 @@
 maltau train: spike train at 100 MHz code 4 against the equation
+.include spice/maltau_bias.spice
+.include spice/maltau_ota.spice
+.include spice/maltau_bank.spice
+.include spice/maltau_clkgen.spice
+.include spice/maltau_gm.spice
 .include spice/maltau_core.spice
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice

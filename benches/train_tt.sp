@@ -1,4 +1,9 @@
 maltau train_tt: spike trains at 12.5 MHz code 1 and 100 MHz code 15 against the equation
+.include spice/maltau_bias.spice
+.include spice/maltau_ota.spice
+.include spice/maltau_bank.spice
+.include spice/maltau_clkgen.spice
+.include spice/maltau_gm.spice
 .include spice/maltau_core.spice
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice

@@ -32,8 +32,11 @@ xm10 ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 
 * START-UP
 * Every branch above hangs on ncas, so the mirror has a stable state with no current.
-* A long PMOS that is always on trickles about 0.3 uA into the ncas diode to leave it.
-xm11 ncas vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* While ncas is low, sense stays high and the kicker pulls pbias down, which feeds the
+* ncas diode. Once ncas is up the sense device holds the kicker off, for 0.3 uA.
+xm11 sense vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm12 sense ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm13 n3 sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 * lines run about 150 um to the OTA and the transconductor

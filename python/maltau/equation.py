@@ -41,6 +41,12 @@ def blanked(edges, period, events):
 
 def check(time, current, events, charges, period, start, stop, tau_guess):
     """Fit gain, tau and baseline; return worst error over peak in %, tau and gain."""
+    result = fit_train(time, current, events, charges, period, start, stop, tau_guess)
+    return result["error_pct"], result["tau"], result["gain"]
+
+
+def fit_train(time, current, events, charges, period, start, stop, tau_guess):
+    """The fit behind check, with the per-period record and model for plots."""
     events = np.asarray(events, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(events) == 0 or len(events) != len(charges):
@@ -79,4 +85,5 @@ def check(time, current, events, charges, period, start, stop, tau_guess):
         raise FitError("fitted gain is not positive")
     peak = np.max(model[keep] - baseline)
     error = np.max(np.abs(model[keep] - measured[keep])) / peak * 100
-    return error, tau, gain
+    return {"error_pct": error, "tau": tau, "gain": gain, "baseline": baseline,
+            "edges": edges, "measured": measured, "model": model, "kept": keep}

@@ -68,14 +68,19 @@ def tau_figures(folder):
         if len(later) == 0:
             continue
         keep = np.arange(first, last)
-        keep = keep[edges[keep] > later.max() + equation.BLANK]
+        # one strobe after the last event, so the fit starts near the top of the swing
+        keep = keep[edges[keep] > later.max() + 5e-9]
         tau, rest, amplitude = fit.decay(edges[keep], sampled["v(xh.vint)"][keep], period)
         figures[f"tau_error_code{value}_pct"] = (tau / nominal_tau(value, period) - 1) * 100
         figures[f"rest_code{value}_mv"] = (rest - np.mean(sampled["v(xh.vref)"][keep])) * 1e3
         if value in (1, 15):
+            # the rest for the local figures comes from the tail alone, so a decay
+            # that is not one exponential cannot shift it
             values = sampled["v(xh.vint)"][keep]
-            high = fit.local_tau(values, rest, period, 0.4)
-            low = fit.local_tau(values, rest, period, 0.04)
+            tail = values - rest < 0.15
+            _, tail_rest, _ = fit.decay(edges[keep][tail], values[tail], period)
+            high = fit.local_tau(values, tail_rest, period, 0.4)
+            low = fit.local_tau(values, tail_rest, period, 0.04)
             figures[f"swing_code{value}_pct"] = (high / low - 1) * 100
     expected = ["tau_error_code1_pct", "tau_error_code4_pct", "tau_error_code15_pct",
                 "swing_code1_pct", "swing_code15_pct"]
@@ -157,8 +162,8 @@ TRAIN_COLUMNS = ["v(xh.vint)", PHASE, "v(en)", "@v.xh.xsynapse.vsink[i]",
                  "@v.xh.xmembrane.vmeter[i]"] + CODE_BITS
 
 
-def train_error(path):
-    """Worst error over peak in % of one train record, with its fitted tau."""
+def train_fit(path):
+    """Fit of one train record against the equation, with its nominal tau."""
     time, columns = waveform.read(path, TRAIN_COLUMNS)
     vdd = np.max(columns[PHASE])
     edges, sampled = strobes(time, columns, CODE_BITS)
@@ -173,10 +178,17 @@ def train_error(path):
     sink = columns["@v.xh.xsynapse.vsink[i]"]
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (sink[1:] + sink[:-1]) / 2)])
     charges = np.interp(ends + 1e-9, time, integral) - np.interp(starts - 1e-9, time, integral)
-    error, tau, gain = equation.check(
+    result = equation.fit_train(
         time, columns["@v.xh.xmembrane.vmeter[i]"], starts, charges, period,
         start=starts[0] - 10 * period, stop=time[-1], tau_guess=nominal_tau(code, period))
-    return error, tau / nominal_tau(code, period)
+    result.update(code=code, period=period, nominal_tau=nominal_tau(code, period))
+    return result
+
+
+def train_error(path):
+    """Worst error over peak in % of one train record, and its tau over the nominal."""
+    result = train_fit(path)
+    return result["error_pct"], result["tau"] / result["nominal_tau"]
 
 
 def train_tt_figures(folder):

@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it (headroom, range, stability and start-up at the worst corner, the CPU
+time of the longest run) and reported only faults they could show. The table keeps each finding
+with its fix and the test or run in this repository that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Held in phi1 or phi2 the integrator has no DC path, so an operating point leaves syn
+       where junction leakage balances, vint on a rail and no 0 dB crossing.
+     - serious
+     - The loop bench adds a bench-only 10 MOhm from vint to syn, sets the opaque code latches by
+       .nodeset, and prints no figure unless vint is within 15 mV of vref and every phase within
+       50 mV of a rail.
+     - ``benches/loop.sp``; ``tests/test_loop_guard.py`` runs the deck with the DC path removed
+       and requires that no figure is printed
+   * - R2
+     - S2 of standard devices has a dead zone at slow_cold (0.78 to 0.95 V), and 2 x 20 kOhm x
+       20 fF is 0.8 ns, not 0.35 ns.
+     - serious
+     - S2 of nfet_01v8_lvt and pfet_01v8_lvt with the PMOS well on vint, sized so that
+       (R_S2 + R_S4) C_unit stays under 0.35 ns at vint = 1.0 V at slow_cold.
+     - ``benches/blocks/bank_headroom.sp`` at slow_cold; swing rows of the tau bench
+   * - R3
+     - An lvt PMOS pair in maltau_gm runs out of headroom above vint = 0.87 V at slow_cold and
+       compresses isyn by up to 15 % of full scale.
+     - serious
+     - An nfet_03v3_nvt pair folded into PMOS sources takes vint from 0.35 to 1.0 V.
+     - ``benches/blocks/gm_dc.sp`` at slow_cold; train bench at slow_cold
+   * - R4
+     - A pfet_01v8 input pair at vref = 0.4 V needs 1.71 V at slow_cold, so the tail is cut off
+       and every row fails there.
+     - fatal
+     - pfet_01v8_lvt pair in its own well on the common source, W L of 240 um^2 each.
+     - ``benches/blocks/ota_dc.sp`` at slow_cold; every row at slow_cold
+   * - R5
+     - Four maximum-weight events give 597 mV at the low MIM corner and 422 mV at the high one,
+       so a fixed count either leaves the linear range or never reaches 500 mV.
+     - serious
+     - The sum bench measures one 40 uA event first and sets the count and amplitude so that
+       the linear sum reaches 500 mV at that corner.
+     - sum bench at every corner
+   * - R6
+     - The offset bench needs 538 cycles a sample for one tau a code, 95 CPU minutes for 20
+       samples.
+     - serious
+     - Offset from asymptotes over half a tau a code (at least 8 cycles), 356 cycles a sample,
+       16 samples; CPU time of every bench is measured and recorded.
+     - offset bench; CPU figures in the README
+   * - R7
+     - syn dips about 63 mV, not 30 mV, under a 40 uA pulse, and at code 15 the bank locks up to
+       4.7 % of an event into the leak depending on clock phase.
+     - minor
+     - The sum bench runs at code 1 with events on whole clock periods; the train benches
+       accept the phase scatter.
+     - ``benches/blocks/ota_pulse.sp`` (74 to 89 mV measured, see the failure notes); sum and
+       train_tt benches
+   * - R8
+     - A crossover at a third of the folding pole and a 12 degree mirror doublet leave 59.5
+       degrees.
+     - minor
+     - Crossover kept low against the folding pole; margin measured on the whole circuit.
+     - loop bench at every corner; ``benches/blocks/ota_loop.sp``

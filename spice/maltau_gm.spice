@@ -1,0 +1,70 @@
+.subckt maltau_gm vdd vss vint vref isyn nbias ncas pbias pcas
+
+* INPUT PAIR
+* Native devices keep the sources near the gates, so vint can go down to 0.35 V.
+* W=40 keeps VGS near 40 mV at 8 uA at slow_cold (0.2 uA/um, gm/ID 24)
+xin fold_in vint source_in vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xref fold_ref vref source_ref vss sky130_fd_pr__nfet_03v3_nvt w=40 l=0.8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* DEGENERATION
+* The sources follow the gates with a gain of about 0.85 (body effect). 412 kOhm
+* then carries 2 uA/V, and the 1:1 mirror of the difference of both sides gives 4 uS.
+xdeg1 source_in deg1 vss sky130_fd_pr__res_high_po w=0.35 l=103
+xdeg2 deg1 deg2 vss sky130_fd_pr__res_high_po w=0.35 l=103
+xdeg3 deg2 deg3 vss sky130_fd_pr__res_high_po w=0.35 l=103
+xdeg4 deg3 source_ref vss sky130_fd_pr__res_high_po w=0.35 l=103
+
+* TAIL BIAS
+* Tails at the nbias density keep only 25 to 45 mV above vdsat under their
+* cascodes, so a local line runs them at a quarter of that density.
+* 2.5 uA from the pbias unit density
+xtail_feed tail_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtail_feedc tail_gate pcas tail_feed vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.31 uA/um
+xtail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* TAILS
+* 8 uA at the tail_gate density
+xtail_in tail_in tail_gate vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 nf=2 ad=3.712 as=7.424 pd=26.18 ps=52.36
+xtail_ref tail_ref tail_gate vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=2 nf=2 ad=3.712 as=7.424 pd=26.18 ps=52.36
+* The input source swings 0.55 V, so the tails are cascoded. W=9.6 splits the
+* headroom at vint = 0.35 V between sink and cascode.
+xtailc_in source_in ncas tail_in vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+xtailc_ref source_ref ncas tail_ref vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+
+* FOLDING SOURCES
+* 12 uA at the pbias unit density, so each folded branch carries 4 uA plus or minus the signal
+xfold_in fold_in pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=2 nf=2 ad=4.176 as=8.352 pd=29.38 ps=58.76
+xfold_ref fold_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=2 nf=2 ad=4.176 as=8.352 pd=29.38 ps=58.76
+* 4 uA at the pcas unit density
+xfoldc_in sum pcas fold_in vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xfoldc_ref mirror pcas fold_ref vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78
+
+* NMOS MIRROR
+* L=0.5 keeps the mirror node pole near the sum node pole
+xmirror_in mirror_tail_in mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_out mirror_tail_out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 uA at the ncas unit density
+xmirrorc_in mirror ncas mirror_tail_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrorc_out sum ncas mirror_tail_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* OUTPUT MIRROR
+* Short devices keep the sum node fast, vdsat 0.12 V at 2.2 uA and slow_cold
+xdiode diode_drain sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout out_drain sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A narrow diode cascode keeps the sum loop damped. It leaves the diode 20 to
+* 36 mV less VDS than the output device, which the measured INL includes.
+xdiodec sum casc diode_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vdsat 0.09 V at 2.2 uA and slow_cold
+xoutc isyn casc out_drain vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* OUTPUT CASCODE BIAS
+* The pcas line would leave the output source about 0.28 V at slow_cold, too much
+* for a membrane at 1.3 V, so a dense local diode (2.5 uA/um at L=2) leaves it 0.18 V.
+xcasc casc casc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1.25 uA at the nbias unit density
+xcasc_sink casc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 100 fF holds casc against the cascode gate coupling, which rang the output
+xcasc_cap casc vdd sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+.ends maltau_gm

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from maltau import post
+
+PERIOD = 10e-9
+VDD = 1.8
+REST = 0.403
+
+
+def phase_wave(time):
+    """phi1 high in the first half of each period, with 0.2 ns edges."""
+    phase = np.mod(time, PERIOD)
+    return VDD * np.clip(np.minimum(phase / 0.2e-9, (PERIOD / 2 - phase) / 0.2e-9), 0, 1)
+
+
+def write(path, time, columns):
+    names = ["time"] + list(columns)
+    data = np.column_stack([time] + [columns[name] for name in columns])
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+
+
+def decay_record(schedule, tau_scale, slow_above=None):
+    """vint with a leak step at every phi2 start and events as instant steps.
+
+    schedule: (code, start, stop, event times, event step in V)
+    tau_scale: code -> tau over C_int/(f C_s)
+    slow_above: (excursion, tau scale) for a tau that differs above an excursion
+    """
+    stop = schedule[-1][2]
+    time = np.arange(0, stop, 0.1e-9)
+    vint = np.full_like(time, REST)
+    bits = np.zeros((4, len(time)))
+    enable = np.zeros_like(time)
+    excursion = 0.0
+    index = 0
+    for cycle in range(int(stop / PERIOD)):
+        start = cycle * PERIOD
+        code = next(item for item in schedule if item[1] <= start < item[2])
+        value, _, _, events, step = code
+        scale = tau_scale[value]
+        if slow_above and excursion > slow_above[0]:
+            scale = slow_above[1]
+        ratio = np.exp(-PERIOD / (160 * PERIOD / value * scale))
+        end = np.searchsorted(time, start + PERIOD)
+        for moment in events:
+            if start <= moment < start + PERIOD:
+                on = (time >= moment) & (time < moment + 10e-9)
+                enable[on] = 1
+        middle = np.searchsorted(time, start + PERIOD / 2)
+        vint[index:middle] = REST + excursion
+        excursion *= ratio
+        for moment in events:
+            if start <= moment < start + PERIOD:
+                excursion += step
+        vint[middle:end] = REST + excursion
+        for bit in range(4):
+            bits[bit, index:end] = VDD * ((value >> bit) & 1)
+        index = end
+    columns = {"v(xh.vint)": vint, "v(xh.vref)": np.full_like(time, 0.4),
+               "v(xh.xdut.phi1)": phase_wave(time), "v(en)": enable}
+    for bit in range(4):
+        columns[f"v(xh.code_{bit})"] = bits[bit]
+    return time, columns
+
+
+def test_tau_figures_from_a_known_record(tmp_path):
+    schedule = [
+        (15, 0, 0.8e-6, [0.2e-6], 0.45),
+        (4, 0.8e-6, 2.6e-6, [1.0e-6], 0.22),
+        (1, 2.6e-6, 7.0e-6, [2.7e-6], 0.45),
+    ]
+    time, columns = decay_record(schedule, {15: 1.10, 4: 0.95, 1: 1.02}, slow_above=None)
+    write(tmp_path / "tau.txt", time, columns)
+    figures = post.tau_figures(tmp_path)
+    assert figures["tau_error_code15_pct"] == pytest.approx(10, abs=0.3)
+    assert figures["tau_error_code4_pct"] == pytest.approx(-5, abs=0.3)
+    assert figures["tau_error_code1_pct"] == pytest.approx(2, abs=0.3)
+    assert abs(figures["swing_code1_pct"]) < 0.3
+    assert figures["rest_code1_mv"] == pytest.approx(3, abs=0.2)
+
+
+def test_swing_sign_follows_a_slow_top(tmp_path):
+    schedule = [
+        (15, 0, 0.8e-6, [0.2e-6], 0.45),
+        (4, 0.8e-6, 2.6e-6, [1.0e-6], 0.22),
+        (1, 2.6e-6, 7.0e-6, [2.7e-6], 0.45),
+    ]
+    # tau 6 % longer above 250 mV than below
+    time, columns = decay_record(schedule, {15: 1.0, 4: 1.0, 1: 1.0}, slow_above=(0.25, 1.06))
+    write(tmp_path / "tau.txt", time, columns)
+    figures = post.tau_figures(tmp_path)
+    assert figures["swing_code1_pct"] == pytest.approx(6, abs=0.5)
+    assert figures["swing_code15_pct"] == pytest.approx(6, abs=0.5)
+
+
+def test_tau_figures_refuse_a_record_without_code_4(tmp_path):
+    schedule = [
+        (15, 0, 0.8e-6, [0.2e-6], 0.45),
+        (1, 0.8e-6, 5.0e-6, [0.9e-6], 0.45),
+    ]
+    time, columns = decay_record(schedule, {15: 1.0, 1: 1.0})
+    write(tmp_path / "tau.txt", time, columns)
+    with pytest.raises(post.fit.FitError, match="code4"):
+        post.tau_figures(tmp_path)
+
+
+def test_main_prints_no_figure_for_a_missing_record(tmp_path, capsys):
+    assert post.main(["tau", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert "error" in captured.err

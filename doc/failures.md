@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Bias mirror has a zero-current state
+- Seen: in the first OTA pulse testbench the whole circuit stayed dead after the supply ramp. pbias sat at vdd, ncas at 0 V, and the ideal 5 uA source drove ibias to about 110 V.
+- Cause: every branch of maltau_bias, the reference input included, runs through an NMOS cascode on ncas, and ncas is made from a PMOS on pbias. With no current anywhere, nothing starts. An operating point hid it, since it found the biased solution.
+- Fix: an always-on pfet_01v8 of W/L 0.42/20 trickles about 0.3 uA into the ncas diode. A supply-ramp transient now reaches 4.5 uA in the unit sink 0.07 to 0.16 us after the ramp at all three corners. The testbench reference is now a PMOS mirror on vdd, so a pin that takes no current cannot be pushed past the supply.
+
+## OTA gain of 52.8 dB in the first cut
+- Cause: the input pair at L = 0.5 um and the NMOS cascodes at L = 0.5 um and unit density left the sinks at 0.19 V of drain with gm/gds near 21, and the pair's own gds loaded the folding nodes.
+- Fix: NMOS cascodes at a quarter of the unit density with L = 0.75 um, which lifts the folding nodes to 0.23 V, and the pair at L = 1 um. The gain became 59.8 dB at tt and 56.4 dB at fast_hot at vint = 0.4 V (ota_dc, schematic). The plan's 60 dB is still missed at tt and fast_hot.
+
+## 1 kOhm vref source cost 10 degrees of phase margin
+- Cause: the gate capacitance of a 480 um^2 input pair couples the common source into inp, which moved 0.18 V per volt at 50 MHz through the 1 kOhm source.
+- Fix: the pair was cut to 240 um^2 each (1 mV sigma, still inside the offset budget).
+
+## Phase margin of 53 degrees with long NMOS cascodes
+- Cause: L = 1 um cascodes about 200 um wide (about 1 pF of gate capacitance) put the folding-node pole near 150 MHz, against a 55 MHz crossover.
+- Fix: L = 0.75 um. The OTA loop testbench now gives 61 to 62 degrees over the corners and C_int from -16 % to +18 %, with the bank in phi2 and in phi1.
+
+## Summing node dips 74 to 89 mV under a 40 uA event
+- Cause: the pair's transconductance (0.58 to 0.70 mS at a 90 uA tail, gm/ID near 14) needs about 60 to 70 mV of input to steer 42 uA. The plan's 63 mV came from a weak-inversion estimate.
+- Not fixed in this cut. syn falls to 0.31 to 0.33 V at the peak of a 40 uA pulse (ota_pulse, schematic). The vint step is still within 0.2 % of q/C_int, and the sum bench carries the consequence for linearity.
+
+## Transconductor output device in triode
+- Cause: the first local cascode bias of the output (a pfet diode of W/L 0.9/1) left the output device 0.10 V against a VDSAT of 0.116 V at tt, so isyn moved 1.7 % of full scale with the membrane.
+- Fix: a denser bias diode (W/L 0.5/2), which leaves the output device 0.18 V at slow_cold with the membrane at 1.3 V. The membrane now moves isyn by 0.2 to 0.3 % of full scale (gm_dc, schematic).
+
+## Transconductor tail sinks short of headroom
+- Cause: at the density of the nbias line the sinks under their ncas cascodes kept only 21 to 43 mV above VDSAT with vint at 0.35 V.
+- Fix: a local tail line at a quarter of the unit density, which leaves at least 99 mV on the sinks and 61 mV on the cascodes at slow_cold.
+
+## Transconductor output rang and settled slowly
+- Cause: the cascoded output diode loop rang with 25 to 44 % overshoot, and an L = 2 um NMOS mirror lagged by about 3 ns.
+- Fix: 100 fF of MIM on the local cascode gate, a narrow diode cascode, L = 0.35 um diode and output devices, and an L = 0.5 um NMOS mirror. The 1 % settling of a mid-scale step went from 16.6 ns to 4.8 ns at tt. It is still 6.5 ns at slow_cold and fast_hot against the plan's 5 ns.
+- Tried and dropped: a plain output diode (1.4 to 2.4 % INL) and a feed-forward MIM unit from vint to a fold node (slower, and 47 to 72 fF on vint).
