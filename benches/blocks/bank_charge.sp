@@ -1,6 +1,7 @@
 maltau_bank charge into syn per cycle against C_s (vint - vref)
 .include spice/maltau_bank.spice
-.option reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* Tighter abstol and chgtol stall the run on the phi2en edge, so only reltol is raised.
+.option reltol=1e-4
 
 * SUPPLIES
 vdd vdd 0 pwl(0 0 2n {vdd})

@@ -91,6 +91,7 @@ let rs2_worst_kohm = vecmax(rs2) / 1000
 let rs4_kohm = rs4[top] / 1000
 let cunit = @c.xon.xc.c1[capacitance][top]
 let tau_ns = (rs2[top] + rs4[top]) * cunit * 1e9
+* S3 and S4 open, junction and gate-drain capacitance at the top plate, plus its 0.4 fF strap
 let stray = @m.xon.xs3n.msky130_fd_pr__nfet_01v8[capbd] + abs(@m.xon.xs3n.msky130_fd_pr__nfet_01v8[cgd]) + @m.xon.xs3p.msky130_fd_pr__pfet_01v8[capbd] + abs(@m.xon.xs3p.msky130_fd_pr__pfet_01v8[cgd]) + @m.xreset.xs4n.msky130_fd_pr__nfet_01v8[capbd] + abs(@m.xreset.xs4n.msky130_fd_pr__nfet_01v8[cgd]) + @m.xreset.xs4p.msky130_fd_pr__pfet_01v8[capbd] + abs(@m.xreset.xs4p.msky130_fd_pr__pfet_01v8[cgd]) + 0.4e-15
 let stray_ff = stray[top] * 1e15
 let stray_pct = stray[top] / cunit * 100
