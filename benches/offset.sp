@@ -28,8 +28,8 @@ vbit3 bit3 0 pwl(0 1  1470n 1 1471n 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xh.vint) v(xh.vref) v(xh.xdut.phi1) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
+save v(xh.vint) v(xh.xref.vref_ideal) v(xh.xdut.phi1) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
 tran 1n 3.56u
-wrdata offset.txt v(xh.vint) v(xh.vref) v(xh.xdut.phi1) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
+wrdata offset.txt v(xh.vint) v(xh.xref.vref_ideal) v(xh.xdut.phi1) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
 .endc
 .end

@@ -26,8 +26,8 @@ vevent ievent 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xh.vint) v(xh.vref) v(xh.xdut.phi1)
+save v(xh.vint) v(xh.xref.vref_ideal) v(xh.xdut.phi1)
 tran 1n 3u
-wrdata startup.txt v(xh.vint) v(xh.vref) v(xh.xdut.phi1)
+wrdata startup.txt v(xh.vint) v(xh.xref.vref_ideal) v(xh.xdut.phi1)
 .endc
 .end

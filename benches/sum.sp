@@ -22,10 +22,11 @@ vbit2 bit2 0 pwl(0 1 600n 1 601n 0)
 vbit3 bit3 0 pwl(0 1 600n 1 601n 0)
 
 * EVENTS
-* 10 ns pulses every 50 ns (five clock periods) from 701 ns; the count and the
-* amplitude are parameters that the run below sets
+* 10 ns pulses every 50 ns (five clock periods) from 701 ns. The count and the
+* amplitude are set below from a first event, aiming 5 % over 500 mV so that the
+* leak between events still leaves the linear sum at 500 mV.
 vpulses pulses 0 pulse(0 1 701n 0.5n 0.5n 9.5n 50n)
-ben en 0 v = v(pulses) * u({701n + events * 50n - 25n} - time)
+ben en 0 v = v(pulses) * u(({701n + events * 50n - 25n}) - time)
 vevent ievent 0 {amplitude}
 
 .control
@@ -43,9 +44,10 @@ if step < 0.02
   echo "error: one 40 uA event moved vint by only $&step V"
   quit 1
 end
-let count = ceil(0.5 / step)
-let scaled = 40 * 0.5 / (count * step)
-echo "sum_events = $&count"
+let count = ceil(0.525 / step)
+let scaled = 40 * 0.525 / (count * step)
+set count_value = "$&count"
+set amplitude_value = "$&scaled"
 
 * baseline without events
 alterparam events=0
@@ -55,13 +57,13 @@ wrdata sum_base.txt v(xh.vint) v(xh.xdut.phi1) v(en)
 
 * single event at the scaled amplitude
 alterparam events=1
-alterparam amplitude=$&scaled
+alterparam amplitude=$amplitude_value
 reset
 tran 1n 1.2u
 wrdata sum_single.txt v(xh.vint) v(xh.xdut.phi1) v(en)
 
 * the train
-alterparam events=$&count
+alterparam events=$count_value
 reset
 tran 1n 1.2u
 wrdata sum_train.txt v(xh.vint) v(xh.xdut.phi1) v(en)

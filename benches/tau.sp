@@ -37,8 +37,8 @@ ven en 0 pwl(
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xh.vint) v(xh.vref) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
+save v(xh.vint) v(xh.xref.vref_ideal) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
 tran 1n 8u
-wrdata tau.txt v(xh.vint) v(xh.vref) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
+wrdata tau.txt v(xh.vint) v(xh.xref.vref_ideal) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3)
 .endc
 .end

@@ -18,9 +18,9 @@ xh vdd clock bit0 bit1 bit2 bit3 en ievent harness
 * to 12.5 MHz and code 1 at 1 us, after the rest has settled at code 15.
 vfast fast 0 pulse(0 1 200n 0.2n 0.2n 4.8n 10n)
 vslow slow_clock 0 pulse(0 1 1000n 0.2n 0.2n 39.8n 80n)
-bclock clock 0 v = {vdd} * (v(fast) * u({1e-6 + (1 - slow)} - time) + v(slow_clock) * u(time - {1e-6 + (1 - slow)}))
+bclock clock 0 v = {vdd} * (v(fast) * u(({1e-6 + (1 - slow)}) - time) + v(slow_clock) * u(time - ({1e-6 + (1 - slow)})))
 vbit0 bit0 0 1
-bbit bit1 0 v = u({1e-6 + (1 - slow)} - time)
+bbit bit1 0 v = u(({1e-6 + (1 - slow)}) - time)
 bbit2 bit2 0 v = v(bit1)
 bbit3 bit3 0 v = v(bit1)
 
@@ -42,8 +42,8 @@ vevent_fast ievent_fast 0 pwl(0 40  972.1n 40 973.1n 20  1086.2n 20 1087.2n 35  
 + 1299.3n 8 1300.3n 25  1517.9n 25 1518.9n 40  1566.1n 40 1567.1n 40  1725.7n 40 1726.7n 3
 + 1806.9n 3 1807.9n 15)
 
-ben en 0 v = {slow} * v(en_slow) + {1 - slow} * v(en_fast)
-bevent ievent 0 v = {slow} * v(ievent_slow) + {1 - slow} * v(ievent_fast)
+ben en 0 v = ({slow}) * v(en_slow) + ({1 - slow}) * v(en_fast)
+bevent ievent 0 v = ({slow}) * v(ievent_slow) + ({1 - slow}) * v(ievent_fast)
 
 .control
 set num_threads=1
@@ -54,6 +54,7 @@ tran 1n 25u
 wrdata train_slow.txt v(xh.vint) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3) @v.xh.xsynapse.vsink[i] @v.xh.xmembrane.vmeter[i]
 alterparam slow=0
 reset
+save v(xh.vint) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3) @v.xh.xsynapse.vsink[i] @v.xh.xmembrane.vmeter[i]
 tran 1n 3u
 wrdata train_fast.txt v(xh.vint) v(xh.xdut.phi1) v(en) v(xh.code_0) v(xh.code_1) v(xh.code_2) v(xh.code_3) @v.xh.xsynapse.vsink[i] @v.xh.xmembrane.vmeter[i]
 .endc

@@ -57,7 +57,7 @@ def decay_record(schedule, tau_scale, slow_above=None):
         for bit in range(4):
             bits[bit, index:end] = VDD * ((value >> bit) & 1)
         index = end
-    columns = {"v(xh.vint)": vint, "v(xh.vref)": np.full_like(time, 0.4),
+    columns = {"v(xh.vint)": vint, "v(xh.xref.vref_ideal)": np.full_like(time, 0.4),
                "v(xh.xdut.phi1)": phase_wave(time), "v(en)": enable}
     for bit in range(4):
         columns[f"v(xh.code_{bit})"] = bits[bit]

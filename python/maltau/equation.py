@@ -10,7 +10,7 @@ BLANK = 30e-9
 
 def cycle_means(time, value, period, start, stop):
     """Mean of value over each whole clock period from start to stop."""
-    edges = np.arange(start, stop - period / 2, period)
+    edges = np.arange(start, stop - period, period)
     if len(edges) < 4:
         raise FitError("fewer than four clock periods to compare")
     ends = edges + period

@@ -13,13 +13,15 @@ import numpy as np
 from maltau import equation, fit, waveform, worst
 
 UNIT_RATIO = 160  # C_int over one bank unit
+# vint is strobed this long before phi1 falls, ahead of the early phase phi1e
+STROBE_LEAD = 1e-9
 PHASE = "v(xh.xdut.phi1)"
 CODE_BITS = [f"v(xh.code_{bit})" for bit in range(4)]
 
 
 def strobes(time, columns, names):
     level = np.max(columns[PHASE]) / 2
-    edges = fit.falling_edges(time, columns[PHASE], level) - 0.5e-9
+    edges = fit.falling_edges(time, columns[PHASE], level) - STROBE_LEAD
     edges = edges[(edges > time[0]) & (edges < time[-1])]
     if len(edges) < 3:
         raise fit.FitError("fewer than three strobes: the clock generator never switched")
@@ -53,10 +55,10 @@ def nominal_tau(code, period):
 
 
 def tau_figures(folder):
-    names = ["v(xh.vint)", "v(xh.vref)", PHASE, "v(en)"] + CODE_BITS
+    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", PHASE, "v(en)"] + CODE_BITS
     time, columns = waveform.read(folder / "tau.txt", names)
     vdd = np.max(columns[PHASE])
-    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.vref)"] + CODE_BITS)
+    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS)
     period = float(np.median(np.diff(edges)))
     code = codes(sampled, vdd)
     _, event_ends = event_windows(time, columns["v(en)"])
@@ -72,7 +74,7 @@ def tau_figures(folder):
         keep = keep[edges[keep] > later.max() + 5e-9]
         tau, rest, amplitude = fit.decay(edges[keep], sampled["v(xh.vint)"][keep], period)
         figures[f"tau_error_code{value}_pct"] = (tau / nominal_tau(value, period) - 1) * 100
-        figures[f"rest_code{value}_mv"] = (rest - np.mean(sampled["v(xh.vref)"][keep])) * 1e3
+        figures[f"rest_code{value}_mv"] = (rest - np.mean(sampled["v(xh.xref.vref_ideal)"][keep])) * 1e3
         if value in (1, 15):
             # the rest for the local figures comes from the tail alone, so a decay
             # that is not one exponential cannot shift it
@@ -123,20 +125,22 @@ def sum_figures(folder):
 
 
 def offset_figures(folder):
-    names = ["v(xh.vint)", "v(xh.vref)", PHASE] + CODE_BITS
+    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", PHASE] + CODE_BITS
     time, columns = waveform.read(folder / "offset.txt", names)
     vdd = np.max(columns[PHASE])
-    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.vref)"] + CODE_BITS)
+    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS)
     code = codes(sampled, vdd)
     figures = {}
     for value, first, last in segments(edges, code):
         if value == 0:
             continue
-        # the first strobe of a segment may still carry the old code in phi2
-        keep = slice(first + 1, last)
+        # half a tau of strobes at the end of the segment; the first strobe of a
+        # segment may still carry the old code
+        length = max(int(np.ceil(UNIT_RATIO / 2 / value)), 8)
+        keep = slice(max(first + 1, last - length), last)
         ratio = UNIT_RATIO / (UNIT_RATIO + value)
         rest = fit.asymptote(sampled["v(xh.vint)"][keep], ratio)
-        figures[value] = (rest - np.mean(sampled["v(xh.vref)"][keep])) * 1e3
+        figures[value] = (rest - np.mean(sampled["v(xh.xref.vref_ideal)"][keep])) * 1e3
     missing = [value for value in range(1, 16) if value not in figures]
     if missing:
         raise fit.FitError(f"no rest found for codes {missing}")
@@ -144,7 +148,7 @@ def offset_figures(folder):
 
 
 def startup_figures(folder):
-    names = ["v(xh.vint)", "v(xh.vref)", PHASE]
+    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", PHASE]
     time, columns = waveform.read(folder / "startup.txt", names)
     edges, sampled = strobes(time, columns, ["v(xh.vint)"])
     values = sampled["v(xh.vint)"]
@@ -155,7 +159,7 @@ def startup_figures(folder):
         raise fit.FitError("vint has not settled by the end of the record")
     outside = np.flatnonzero(np.abs(values - rest) > 15e-3)
     settle = edges[outside[-1] + 1] if len(outside) else edges[0]
-    return {"settle_us": settle * 1e6, "rest_mv": (rest - columns["v(xh.vref)"][-1]) * 1e3}
+    return {"settle_us": settle * 1e6, "rest_mv": (rest - columns["v(xh.xref.vref_ideal)"][-1]) * 1e3}
 
 
 TRAIN_COLUMNS = ["v(xh.vint)", PHASE, "v(en)", "@v.xh.xsynapse.vsink[i]",

@@ -35,3 +35,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Cause: the cascoded output diode loop rang with 25 to 44 % overshoot, and an L = 2 um NMOS mirror lagged by about 3 ns.
 - Fix: 100 fF of MIM on the local cascode gate, a narrow diode cascode, L = 0.35 um diode and output devices, and an L = 0.5 um NMOS mirror. The 1 % settling of a mid-scale step went from 16.6 ns to 4.8 ns at tt. It is still 6.5 ns at slow_cold and fast_hot against the plan's 5 ns.
 - Tried and dropped: a plain output diode (1.4 to 2.4 % INL) and a feed-forward MIM unit from vint to a fold node (slower, and 47 to 72 fF on vint).
+
+## Non-overlap gap of 0.248 ns at fast_hot
+- Cause: the phase-2 set gate of maltau_clkgen saw phi1 through one inverter and phi1n directly, so the feedback path that holds phase 2 off was too short.
+- Fix: two more minimum inverters on each of those inputs. The worst gap is now 0.303 ns at fast_hot (clkgen_timing, schematic), at a cost of about 0.1 ns of phi2 width at slow_cold.
+
+## Clock generator and switches drew 95 uA
+- Cause: NAND, NOR and OAI gates at two to four times minimum size, and 0.7 um PMOS in S1, S3 and S4.
+- Fix: minimum-size gates and 0.42 um PMOS in those switches, for 83 uA at tt (clkgen_timing, schematic). Offset and top-plate stray stayed small. The top cell's 10 fF on each phi1 line adds about 7 uA.
+
+## Bank testbench stalled on a small timestep
+- Cause: with the 0.42 um PMOS switches, abstol of 1e-15 and chgtol of 1e-19 stopped bank_charge with "timestep too small" at tt and slow_cold, and Gear integration did the same at fast_hot.
+- Fix: the deck keeps the default tolerances and sets only reltol = 1e-4. No system bench tightens abstol or chgtol.
+
+## Loop gain formula with a sign slip
+- Seen: the first loop bench gave 81 degrees of phase margin where the OTA's own testbench gave 62.
+- Cause: the Thevenin voltage of the OTA side was written with the load current's sign reversed, which turned Middlebrook's combination of the two injections into a different expression.
+- Fix: the computation moved to benches/loop_gain.ngs in Middlebrook's form, and tests/test_loop_gain.py checks it against a direct break of a two-stage loop at 75 and 20 degrees, where both agree to 0.01 degree. The loop bench now gives 64 degrees at tt.
