@@ -23,15 +23,16 @@ vbit2 bit2 0 pwl(0 1 3.3u 1 3.301u 0)
 vbit3 bit3 0 pwl(0 1 1.5u 1 1.501u 0)
 
 * EVENTS
-* Five of 40 uA 11 ns apart at code 15, two of 40 uA at code 4 and five of 38 uA at
-* code 1. The first and last reach about 450 mV at tt, 400 mV at the high MIM corner.
-vevent ievent 0 pwl(0 40 3.35u 40 3.36u 38)
+* Six of 38 uA 11 ns apart at code 15, two of 40 uA at code 4 and five of 38 uA at
+* code 1. Code 15 and code 1 start near 400 mV at the high MIM corner and stay
+* under 600 mV at the low one.
+vevent ievent 0 pwl(0 38 1.55u 38 1.56u 40 3.35u 40 3.36u 38)
 ven en 0 pwl(
 + 0 0  800.0n 0 800.5n 1 810.0n 1 810.5n 0  811.0n 0 811.5n 1 821.0n 1 821.5n 0
 + 822.0n 0 822.5n 1 832.0n 1 832.5n 0  833.0n 0 833.5n 1 843.0n 1 843.5n 0  844.0n 0 844.5n 1 854.0n 1 854.5n 0
-+ 1600.0n 0 1600.5n 1 1610.0n 1 1610.5n 0  1611.0n 0 1611.5n 1 1621.0n 1 1621.5n 0  3400.0n 0 3400.5n 1 3410.0n 1 3410.5n 0
-+ 3411.0n 0 3411.5n 1 3421.0n 1 3421.5n 0  3422.0n 0 3422.5n 1 3432.0n 1 3432.5n 0  3433.0n 0 3433.5n 1 3443.0n 1 3443.5n 0
-+ 3444.0n 0 3444.5n 1 3454.0n 1 3454.5n 0)
++ 855.0n 0 855.5n 1 865.0n 1 865.5n 0  1600.0n 0 1600.5n 1 1610.0n 1 1610.5n 0  1611.0n 0 1611.5n 1 1621.0n 1 1621.5n 0
++ 3400.0n 0 3400.5n 1 3410.0n 1 3410.5n 0  3411.0n 0 3411.5n 1 3421.0n 1 3421.5n 0  3422.0n 0 3422.5n 1 3432.0n 1 3432.5n 0
++ 3433.0n 0 3433.5n 1 3443.0n 1 3443.5n 0  3444.0n 0 3444.5n 1 3454.0n 1 3454.5n 0)
 
 .control
 set num_threads=1

@@ -20,10 +20,11 @@ xsinka fa nbias vss vss sky130_fd_pr__nfet_01v8 w=68 l=2 nf=4 ad=9.86 as=14.79 p
 xsinkb fb nbias vss vss sky130_fd_pr__nfet_01v8 w=68 l=2 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.7
 
 * NMOS CASCODES
-* A quarter of the unit density, so ncas puts the folding nodes near 0.23 V. The sinks then
-* clear VDSAT by 80 mV and the cascode keeps 50 mV down to out = 0.35 V.
-xcasa mg ncas fa vss sky130_fd_pr__nfet_01v8 w=208 l=0.75 nf=16 ad=30.16 as=33.93 pd=212.6 ps=239.2
-xcasb out ncas fb vss sky130_fd_pr__nfet_01v8 w=208 l=0.75 nf=16 ad=30.16 as=33.93 pd=212.6 ps=239.2
+* At 0.8 uA/um, so ncas leaves the sinks about 50 mV above VDSAT at slow_cold.
+* Kept small because their gate capacitance sets the folding-node pole, which cost
+* 5 degrees of margin at fast_hot with 208/0.75 devices.
+xcasa mg ncas fa vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xcasb out ncas fb vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * MIRROR LOAD
 * short L for a mirror pole above 300 MHz, W x L = 16 um^2 for 1.7 mV input-referred
@@ -32,6 +33,20 @@ xmirb mb mg vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=3
 * about the unit density at 50 uA, so pcas leaves the mirror 0.27 V of VSD
 xmca mg pcas ma vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 xmcb out pcas mb vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+
+* COMPENSATION
+* 200 fF on the output lowers the loop crossover from 48 to 44 MHz at fast_hot, which
+* brings the phase margin there from 60 to 62 degrees.
+xcomp0 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp1 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp2 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp3 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp4 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp5 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp6 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp7 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp8 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcomp9 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
 * WIRE LOADS
 cw_fa fa vss 4f    ; 25 um from the pair to the sink

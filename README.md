@@ -15,11 +15,51 @@ maltau is the excitatory synaptic input of an accelerated neuromorphic chip on S
 
 maltau_core holds the OTA, C_int and the bank, and is the part that will be drawn.
 
+## Ports
+
+| Port | Direction | Range and load |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 to 85 C |
+| syn | current input | summing node held at vref; the synapse sinks 0.4 to 40 uA for 10 ns on a 1 pF column line |
+| vref | voltage input | 0.4 V from a 1 kOhm source, OTA input and bank reset level |
+| ibias | current input | 5 uA reference sunk into the bias mirror |
+| clk | input | 12.5 to 100 MHz, 45 to 55 % duty, 0.2 ns edges through 500 Ohm |
+| code_0 to code_3 | static input | leak code 1 to 15 at vdd levels, latched while phi1 is asserted |
+| vint | output | integrator voltage, linear from 0.4 to 0.9 V, functional to 1.0 V, 50 fF external at most |
+| isyn | current output | 0 to 2 uA into the membrane at 0.3 to 1.3 V, about 4 uS |
+
+## Measurement
+
+- vint is strobed once per clock period, 1 ns before phi1 falls, so the switching steps do not bias the fit. tau comes from an exponential with a free rest level fitted to a whole decay. The local tau at 400 mV and 40 mV comes from the per-cycle ratio of the strobes within 25 % of that excursion, against a rest fitted to the tail of the decay.
+- The trains compare isyn, averaged over each clock period, with the equation whose gain, tau and baseline are fitted. The weight of each event is the charge that the synapse stand-in delivered. Periods within a pulse or the 30 ns after it are left out, and the error is the worst difference over the fitted peak.
+- The sum bench records a baseline without events, one event and the train, all from the same power-up, and compares the train with shifted copies of the single event.
+- The offset is the asymptote of each code's strobes over its last half tau (at least 8 periods), with the per-cycle ratio of the ideal leak, taken against the 0.4 V of the reference source.
+- The loop gain is found by Tian's method at the wire from the OTA output to the capacitor array, with the switches held in phi2 at code 15 and in phi1, and a bench-only 10 MOhm from vint to syn for the operating point.
+
 ## Results
 
-Figures from `signoff run signoff/maltau.toml` in CI on this commit (schematic, kind models, corners tt, slow_cold and fast_hot). No figure here comes from an extracted layout or from the model yet.
+Every figure below comes from the schematic netlists, in the run of `signoff run signoff/maltau.toml` (`make test`) on the circuits of this commit. None comes from an extracted layout or from the model yet. The run ends in SIGNOFF OPEN, because the unmet rows stand in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| tau_code1, tau against C_int/(f C_s) at code 1 (%) | ±12 | 0.30 | 0.31 | 0.40 | met |
+| tau_code4 (%) | ±12 | 1.20 | 0.93 | 1.68 | met |
+| tau_code15 (%) | ±12 | 4.89 | 5.34 | 5.21 | met |
+| swing_code1, tau at 400 mV against 40 mV (%) | ±8 | -0.86 | -0.14 | 3.95 | met |
+| swing_code15 (%) | ±8 | 0.26 | -1.20 | -0.41 | met |
+| sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.16 | 0.16 | 0.15 | met |
+| phase_margin (deg) | ≥ 60 | 72.8 | 79.1 | 62.3 | met |
+| startup (us) | ≤ 2 | 1.02 | 1.13 | 0.89 | met |
+| offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.5 to 19.6 | | | codes 2, 4, 6 and 8 missed (19.6, 15.5, 15.8, 15.1), the rest met |
+| power (uW) | ≤ 800 | 602 | | | met |
+| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 3.02 | | | met |
+| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 1.15 | 1.77 | 0.21 | met |
+| model_tau (%) | ≤ 5 | | | | not built, pending |
+| noise, estimate from .noise (uV) | ≤ 200, stretch | 245 | 221 | 282 | missed, gates nothing |
+
+![isyn against the equation](doc/train_tt.png)
+
+The plot shows the two trains of the main_typical row at tt, with isyn averaged over each clock period against the fitted equation. It was made by the plot step of `make` from the train_tt run of the same `signoff run`.
 
 The integrated noise is an estimate from `.noise` with the switches held in phi2, because ngspice has no periodic noise analysis. It is a stretch row and gates nothing.
 

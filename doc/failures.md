@@ -5,7 +5,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Bias mirror has a zero-current state
 - Seen: in the first OTA pulse testbench the whole circuit stayed dead after the supply ramp. pbias sat at vdd, ncas at 0 V, and the ideal 5 uA source drove ibias to about 110 V.
 - Cause: every branch of maltau_bias, the reference input included, runs through an NMOS cascode on ncas, and ncas is made from a PMOS on pbias. With no current anywhere, nothing starts. An operating point hid it, since it found the biased solution.
-- Fix: an always-on pfet_01v8 of W/L 0.42/20 trickles about 0.3 uA into the ncas diode. A supply-ramp transient now reaches 4.5 uA in the unit sink 0.07 to 0.16 us after the ramp at all three corners. The testbench reference is now a PMOS mirror on vdd, so a pin that takes no current cannot be pushed past the supply.
+- First fix: an always-on pfet_01v8 of W/L 0.42/20 that trickled about 0.3 uA into the ncas diode. It started the mirror alone, but in the whole circuit the ncas line carries about 0.5 pF of cascode gates, and nbias still rose to 1.78 V with the OTA dead 0.8 us after the ramp.
+- Fix: a start-up that senses ncas. While ncas is low a weak pull-up holds a kicker on, which pulls pbias down and so feeds the ncas diode. Once ncas is up the sense device holds the kicker off, for 0.3 uA. The whole circuit now reaches its rest within about 0.5 us of the end of a 0.2 us ramp at tt, and the startup bench gives 1.02 us from the start of a 1 us ramp. The testbench reference is a PMOS mirror on vdd, so a pin that takes no current cannot be pushed past the supply.
 
 ## OTA gain of 52.8 dB in the first cut
 - Cause: the input pair at L = 0.5 um and the NMOS cascodes at L = 0.5 um and unit density left the sinks at 0.19 V of drain with gm/gds near 21, and the pair's own gds loaded the folding nodes.
@@ -52,3 +53,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Seen: the first loop bench gave 81 degrees of phase margin where the OTA's own testbench gave 62.
 - Cause: the Thevenin voltage of the OTA side was written with the load current's sign reversed, which turned Middlebrook's combination of the two injections into a different expression.
 - Fix: the computation moved to benches/loop_gain.ngs in Middlebrook's form, and tests/test_loop_gain.py checks it against a direct break of a two-stage loop at 75 and 20 degrees, where both agree to 0.01 degree. The loop bench now gives 64 degrees at tt.
+
+## Phase margin of 54.7 degrees at fast_hot in the whole circuit
+- Seen: the first whole-circuit loop bench gave 63.9, 69.3 and 54.7 degrees at tt, slow_cold and fast_hot. The OTA testbench had shown 62 degrees at fast_hot with ideal loads.
+- Cause: about 35 degrees of excess phase at the 44 MHz crossover at fast_hot. The largest share is the folding-node pole set by the gate capacitance of the 208/0.75 um NMOS cascodes. The 1 kOhm vref source costs about 4 degrees more, through the gate capacitance of the input pair (measured by dropping the source to 1 Ohm in a copy).
+- Tried and dropped: 200 fF of MIM on each bias line (no change), 500 fF of MIM on vref inside the core (0.3 degrees).
+- Fix: NMOS cascodes of 64/0.5 um (5 degrees, with the sinks still 51 mV above VDSAT at slow_cold in ota_dc) and 200 fF of MIM on the OTA output (2 degrees). Both measured with the loop bench at fast_hot in a copy, 62.3 degrees.
+
+## Rest offset of codes 2 to 9 over 15 mV
+- Seen: the first whole run gave |mean| + 3 sigma of 15.4 to 21.5 mV at codes 2 to 9, and 10.4 to 14.9 mV at the others (offset bench, 16 samples at tt, schematic). The nominal offsets are 2 to 9 mV above vref and the sample sigma is about 4 mV, against 2.2 mV estimated for the OTA alone.
+- Cause, as far as found: the OTA adds only 0.2 mV at its operating point, and the bank alone with ideal sources injects about 0.3 mV. In the whole circuit vref is kicked by the phi1 edges through the 15 units' S1 and S3 and through the input pair. At tt it rises 20 mV at the start of phi1, has not fully recovered (0.5 mV) when phi1e falls, and drops 30 mV while phi1e falls, so the top plates are reset to a level that syn does not hold in phi2. With the vref source at 1 Ohm instead of 1 kOhm the nominal offsets move by about -8 mV.
+- Attempt 1: 500 fF of MIM from vref to vss inside the core. The nominal offsets fell by 1.6 mV at tt, too little for its area.
+- Attempt 2: S3 and S4 without their PMOS (0.5 to 1 mV worse), with 0.7 um PMOS (about 0.5 mV better), and S1, S3 and S4 all NMOS only (about 1 mV worse).
+- Not fixed. The rows stay in signoff/pending. A separate, decoupled reset level for the bank and a smaller input pair are the next things to try.
