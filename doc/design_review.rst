@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked
+The architecture (maltau architecture) was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it (headroom, range, stability and start-up at the worst corner, the CPU
 time of the longest run) and reported only faults they could show. The table keeps each finding
 with its fix and the test or run in this repository that covers it.
@@ -69,5 +69,7 @@ with its fix and the test or run in this repository that covers it.
      - A crossover at a third of the folding pole and a 12 degree mirror doublet leave 59.5
        degrees.
      - minor
-     - Crossover kept low against the folding pole; margin measured on the whole circuit.
+     - Small NMOS cascodes (64/0.5 um) keep the folding pole high, and 200 fF on the OTA output
+       lowers the crossover to 44 MHz at fast_hot. The whole-circuit loop bench gives 62.3 to
+       79.1 degrees over the corners.
      - loop bench at every corner; ``benches/blocks/ota_loop.sp``

@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## OTA gain of 52.8 dB in the first cut
 - Cause: the input pair at L = 0.5 um and the NMOS cascodes at L = 0.5 um and unit density left the sinks at 0.19 V of drain with gm/gds near 21, and the pair's own gds loaded the folding nodes.
-- Fix: NMOS cascodes at a quarter of the unit density with L = 0.75 um, which lifts the folding nodes to 0.23 V, and the pair at L = 1 um. The gain became 59.8 dB at tt and 56.4 dB at fast_hot at vint = 0.4 V (ota_dc, schematic). The plan's 60 dB is still missed at tt and fast_hot.
+- Fix: NMOS cascodes at a quarter of the unit density with L = 0.75 um, which lifts the folding nodes to 0.23 V, and the pair at L = 1 um. The gain became 59.8 dB at tt and 56.4 dB at fast_hot at vint = 0.4 V (ota_dc, schematic). The 60 dB of the gain budget (maltau architecture, Budgets) is still missed at tt and fast_hot. The later change to 64/0.5 um cascodes lowered it to 55.6 dB at slow_cold.
 
 ## 1 kOhm vref source cost 10 degrees of phase margin
 - Cause: the gate capacitance of a 480 um^2 input pair couples the common source into inp, which moved 0.18 V per volt at 50 MHz through the 1 kOhm source.
@@ -21,7 +21,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Fix: L = 0.75 um. The OTA loop testbench now gives 61 to 62 degrees over the corners and C_int from -16 % to +18 %, with the bank in phi2 and in phi1.
 
 ## Summing node dips 74 to 89 mV under a 40 uA event
-- Cause: the pair's transconductance (0.58 to 0.70 mS at a 90 uA tail, gm/ID near 14) needs about 60 to 70 mV of input to steer 42 uA. The plan's 63 mV came from a weak-inversion estimate.
+- Cause: the pair's transconductance (0.58 to 0.70 mS at a 90 uA tail, gm/ID near 14) needs about 60 to 70 mV of input to steer 42 uA. The 63 mV of maltau architecture, Budgets, came from a weak-inversion estimate.
 - Not fixed in this cut. syn falls to 0.31 to 0.33 V at the peak of a 40 uA pulse (ota_pulse, schematic). The vint step is still within 0.2 % of q/C_int, and the sum bench carries the consequence for linearity.
 
 ## Transconductor output device in triode
@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Transconductor output rang and settled slowly
 - Cause: the cascoded output diode loop rang with 25 to 44 % overshoot, and an L = 2 um NMOS mirror lagged by about 3 ns.
-- Fix: 100 fF of MIM on the local cascode gate, a narrow diode cascode, L = 0.35 um diode and output devices, and an L = 0.5 um NMOS mirror. The 1 % settling of a mid-scale step went from 16.6 ns to 4.8 ns at tt. It is still 6.5 ns at slow_cold and fast_hot against the plan's 5 ns.
+- Fix: 100 fF of MIM on the local cascode gate, a narrow diode cascode, L = 0.35 um diode and output devices, and an L = 0.5 um NMOS mirror. The 1 % settling of a mid-scale step went from 16.6 ns to 4.8 ns at tt. It is still 6.5 ns at slow_cold and fast_hot against the 5 ns pole named in maltau architecture, Blocks.
 - Tried and dropped: a plain output diode (1.4 to 2.4 % INL) and a feed-forward MIM unit from vint to a fold node (slower, and 47 to 72 fF on vint).
 
 ## Non-overlap gap of 0.248 ns at fast_hot
