@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from maltau.fit import FitError
+from maltau.fit import FitError, minimize
 
 PULSE = 10e-9
 BLANK = 30e-9
@@ -66,20 +66,7 @@ def fit_train(time, current, events, charges, period, start, stop, tau_guess):
         return np.sum((model[keep] - measured[keep]) ** 2), model, baseline, gain
 
     grid = tau_guess * np.logspace(-0.5, 0.5, 201)
-    costs = [solve(tau)[0] for tau in grid]
-    best = int(np.argmin(costs))
-    if best in (0, len(grid) - 1):
-        raise FitError("fitted tau lies at the edge of the search range")
-    low, high = grid[best - 1], grid[best + 1]
-    golden = (np.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if solve(left)[0] < solve(right)[0]:
-            high = right
-        else:
-            low = left
-    tau = (low + high) / 2
+    tau = minimize(lambda point: solve(point)[0], grid, "tau")
     _, model, baseline, gain = solve(tau)
     if gain <= 0:
         raise FitError("fitted gain is not positive")

@@ -24,6 +24,27 @@ def strobe(time, value, phase, level, guard=0.5e-9):
     return edges, np.interp(edges, time, value)
 
 
+def minimize(cost, grid, what, iterations=80):
+    """Argument of the least cost: the best point of a sorted grid, refined by golden section.
+
+    Raises FitError when the best grid point is an end of the grid.
+    """
+    costs = [cost(point) for point in grid]
+    best = int(np.argmin(costs))
+    if best in (0, len(grid) - 1):
+        raise FitError(f"the best {what} lies at the edge of its search range")
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(iterations):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if cost(left) < cost(right):
+            high = right
+        else:
+            low = left
+    return (low + high) / 2
+
+
 def decay(times, values, period):
     """Fit values = rest + amplitude * ratio**n on strobes one period apart.
 
@@ -43,23 +64,8 @@ def decay(times, values, period):
         return np.sum((basis @ coefficients - values) ** 2), coefficients
 
     grid = 1 - np.logspace(-5, 0, 400)[::-1] * 0.999
-    costs = [residual(ratio)[0] for ratio in grid]
-    best = int(np.argmin(costs))
-    if best in (0, len(grid) - 1):
-        raise FitError("best per-cycle ratio lies at the edge of (0, 1): no decay")
-    low, high = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
-    golden = (np.sqrt(5) - 1) / 2
-    for _ in range(80):
-        left = high - golden * (high - low)
-        right = low + golden * (high - low)
-        if residual(left)[0] < residual(right)[0]:
-            high = right
-        else:
-            low = left
-    ratio = (low + high) / 2
+    ratio = minimize(lambda point: residual(point)[0], grid, "per-cycle ratio (no decay)")
     _, (rest, amplitude) = residual(ratio)
-    if not 0 < ratio < 1:
-        raise FitError(f"per-cycle ratio {ratio} is no decay")
     return -period / np.log(ratio), rest, amplitude
 
 
