@@ -54,7 +54,7 @@ with its fix and the test or run in this repository that covers it.
      - The offset bench needs 538 cycles a sample for one tau a code, 95 CPU minutes for 20
        samples.
      - serious
-     - Offset from asymptotes over half a tau a code (at least 8 cycles), 356 cycles a sample,
+     - Offset from asymptotes over half a tau a code (at least 8 cycles), 336 clock periods a sample,
        16 samples; CPU time of every bench is measured and recorded.
      - offset bench; CPU figures in the README
    * - R7

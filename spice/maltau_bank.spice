@@ -4,12 +4,12 @@
 * bottom plate on the vint side, so the top plate with its smaller stray sees syn
 xc top bottom sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
-* The PMOS halves of S1, S3 and S4 are minimum width. At 0.4 V they barely conduct,
-* and they only return part of the NMOS gate overlap charge.
+* The PMOS halves of S1, S3 and S4 are as wide as the NMOS, so their gate overlap
+* cancels the NMOS kick into vref and syn at each edge. At 0.4 V they barely conduct.
 
 * S1 BOTTOM TO VREF
 xs1n bottom phi1 vref vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as S3
-xs1p bottom phi1n vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1p bottom phi1n vref vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * S2 BOTTOM TO VINT
 * The PMOS well follows vint, so the PMOS has no body effect and the gate leaves
@@ -20,12 +20,12 @@ xs2p bottom phi2n vint vint sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as
 * S3 TOP TO VREF
 * S3 must stay the same size as S4, so their channel charges cancel on syn.
 xs3n top phi1e vref vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xs3p top phi1en vref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3p top phi1en vref vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * S4 TOP TO SYN
 * L = 0.15 gives a third of the channel charge of an lvt switch of equal resistance.
 xs4n top phi2e syn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 2.8 kOhm at 0.4 V, slow_cold, tau 0.30 ns with S2
-xs4p top phi2en syn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4p top phi2en syn vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * PLATE WIRES
 * Bottom-plate straps are routed away from syn. Their coupling to syn is estimated

@@ -63,6 +63,24 @@ The plot shows the two trains of the main_typical row at tt, with isyn averaged 
 
 The integrated noise is an estimate from `.noise` with the switches held in phi2, because ngspice has no periodic noise analysis. It is a stretch row and gates nothing.
 
+## Run time
+
+CPU seconds of one run of each bench at tt, measured around `signoff sim` on an 8-core machine (the sum bench runs at 1.62 V and 0 C, the offset bench without mismatch):
+
+| Bench | Clock periods | CPU (s) |
+|---|---|---|
+| tau | 780 | 324 |
+| sum | 356 in four transients | 162 |
+| loop | AC | 23 |
+| offset | 336 | 157 |
+| power | 80 | 42 |
+| startup | 300 | 123 |
+| train_tt | 80 + 300 at 12.5 MHz, then 280 | 401 |
+| train | 300 | 140 |
+| noise | AC | 12 |
+
+The whole `signoff run`, with three corners and 16 offset samples, is about 88 CPU minutes. `.ci/run` took 835 s of wall time on 8 cores in a fresh clone, tool installs included.
+
 ## Use
 
 | Command | What it does |

@@ -60,9 +60,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Tried and dropped: 200 fF of MIM on each bias line (no change), 500 fF of MIM on vref inside the core (0.3 degrees).
 - Fix: NMOS cascodes of 64/0.5 um (5 degrees, with the sinks still 51 mV above VDSAT at slow_cold in ota_dc) and 200 fF of MIM on the OTA output (2 degrees). Both measured with the loop bench at fast_hot in a copy, 62.3 degrees.
 
-## Rest offset of codes 2 to 9 over 15 mV
+## Rest offset over 15 mV at several codes
 - Seen: the first whole run gave |mean| + 3 sigma of 15.4 to 21.5 mV at codes 2 to 9, and 10.4 to 14.9 mV at the others (offset bench, 16 samples at tt, schematic). The nominal offsets are 2 to 9 mV above vref and the sample sigma is about 4 mV, against 2.2 mV estimated for the OTA alone.
 - Cause, as far as found: the OTA adds only 0.2 mV at its operating point, and the bank alone with ideal sources injects about 0.3 mV. In the whole circuit vref is kicked by the phi1 edges through the 15 units' S1 and S3 and through the input pair. At tt it rises 20 mV at the start of phi1, has not fully recovered (0.5 mV) when phi1e falls, and drops 30 mV while phi1e falls, so the top plates are reset to a level that syn does not hold in phi2. With the vref source at 1 Ohm instead of 1 kOhm the nominal offsets move by about -8 mV.
 - Attempt 1: 500 fF of MIM from vref to vss inside the core. The nominal offsets fell by 1.6 mV at tt, too little for its area.
 - Attempt 2: S3 and S4 without their PMOS (0.5 to 1 mV worse), with 0.7 um PMOS (about 0.5 mV better), and S1, S3 and S4 all NMOS only (about 1 mV worse).
-- Not fixed. The rows stay in signoff/pending. A separate, decoupled reset level for the bank and a smaller input pair are the next things to try.
+- Attempt 3: the PMOS halves of S1, S3 and S4 as wide as the NMOS (0.7 um), so that their gate overlap cancels the NMOS kick into vref. The nominal offsets fell by 0.5 to 2 mV, and the 16-sample run gave 17.7 mV at code 2, 15.1 mV at code 4 and 9.6 to 14.3 mV at the other codes. This change went in.
+- Not fixed at codes 2 and 4, which stay in signoff/pending. A separate, decoupled reset level for the bank and a smaller input pair are the next things to try.
