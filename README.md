@@ -42,20 +42,20 @@ Every figure below comes from the schematic netlists, in the run of `signoff run
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| tau_code1, tau against C_int/(f C_s) at code 1 (%) | ±12 | 0.30 | 0.31 | 0.40 | met |
-| tau_code4 (%) | ±12 | 1.20 | 0.93 | 1.68 | met |
-| tau_code15 (%) | ±12 | 4.89 | 5.34 | 5.21 | met |
-| swing_code1, tau at 400 mV against 40 mV (%) | ±8 | -0.86 | -0.14 | 3.95 | met |
-| swing_code15 (%) | ±8 | 0.26 | -1.20 | -0.41 | met |
-| sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.16 | 0.16 | 0.15 | met |
+| tau_code1, tau against C_int/(f C_s) at code 1 (%) | ±12 | 0.21 | 0.63 | 0.21 | met |
+| tau_code4 (%) | ±12 | 1.08 | 0.86 | 1.41 | met |
+| tau_code15 (%) | ±12 | 5.06 | 4.67 | 5.21 | met |
+| swing_code1, tau at 400 mV against 40 mV (%) | ±8 | -0.87 | -0.01 | 1.33 | met |
+| swing_code15 (%) | ±8 | -0.59 | -0.39 | -1.11 | met |
+| sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.19 | 0.16 | 0.10 | met |
 | phase_margin (deg) | ≥ 60 | 72.8 | 79.1 | 62.3 | met |
-| startup (us) | ≤ 2 | 1.02 | 1.13 | 0.89 | met |
-| offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.5 to 19.6 | | | codes 2, 4, 6 and 8 missed (19.6, 15.5, 15.8, 15.1), the rest met |
-| power (uW) | ≤ 800 | 602 | | | met |
-| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 3.02 | | | met |
-| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 1.15 | 1.77 | 0.21 | met |
+| startup (us) | ≤ 2 | 1.02 | 1.13 | 0.90 | met |
+| offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.6 to 17.7 | | | codes 2 and 4 missed (17.7 and 15.1), the rest met |
+| power (uW) | ≤ 800 | 605 | | | met |
+| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 2.84 | | | met |
+| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 1.12 | 1.65 | 0.25 | met |
 | model_tau (%) | ≤ 5 | | | | not built, pending |
-| noise, estimate from .noise (uV) | ≤ 200, stretch | 245 | 221 | 282 | missed, gates nothing |
+| noise, estimate from .noise (uV) | ≤ 200, stretch | 244 | 230 | 281 | missed, gates nothing |
 
 ![isyn against the equation](doc/train_tt.png)
 
@@ -65,7 +65,7 @@ The integrated noise is an estimate from `.noise` with the switches held in phi2
 
 ## Run time
 
-CPU seconds of one run of each bench at tt, measured around `signoff sim` on an 8-core machine (the sum bench runs at 1.62 V and 0 C, the offset bench without mismatch):
+CPU seconds of one run of each bench at tt, measured around `signoff sim` on an 8-core machine before the last change to the bank switches (the sum bench runs at 1.62 V and 0 C, the offset bench without mismatch):
 
 | Bench | Clock periods | CPU (s) |
 |---|---|---|
@@ -79,7 +79,7 @@ CPU seconds of one run of each bench at tt, measured around `signoff sim` on an 
 | train | 300 | 140 |
 | noise | AC | 12 |
 
-The whole `signoff run`, with three corners and 16 offset samples, is about 88 CPU minutes. `.ci/run` took 835 s of wall time on 8 cores in a fresh clone, tool installs included.
+The whole `signoff run`, with three corners and 16 offset samples, is about 88 CPU minutes. `.ci/run` took 829 s of wall time on 8 cores in a fresh clone, tool installs included.
 
 ## Use
 

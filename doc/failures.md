@@ -67,3 +67,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Attempt 2: S3 and S4 without their PMOS (0.5 to 1 mV worse), with 0.7 um PMOS (about 0.5 mV better), and S1, S3 and S4 all NMOS only (about 1 mV worse).
 - Attempt 3: the PMOS halves of S1, S3 and S4 as wide as the NMOS (0.7 um), so that their gate overlap cancels the NMOS kick into vref. The nominal offsets fell by 0.5 to 2 mV, and the 16-sample run gave 17.7 mV at code 2, 15.1 mV at code 4 and 9.6 to 14.3 mV at the other codes. This change went in.
 - Not fixed at codes 2 and 4, which stay in signoff/pending. A separate, decoupled reset level for the bank and a smaller input pair are the next things to try.
+
+## Transconductor slow out of zero current
+- Seen: in the 100 MHz, code 15 train of main_typical the isyn averages of the first one or two periods after an event lie below the fitted equation, and before the first event isyn sits at 0 against a fitted baseline of about 20 nA (doc/train_tt.png).
+- Cause: at rest the output mirror of maltau_gm carries no current, and from there its 1 % settling takes 14 to 18 ns (gm_step), against about 5 ns from mid scale.
+- Not fixed. The row is met with 2.84 % of peak at tt, and the 30 ns blanking after each pulse hides most of it. A small standing current in the output mirror, subtracted at the output, is the fix to try.
