@@ -110,3 +110,103 @@ def test_main_prints_no_figure_for_a_missing_record(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "=" not in captured.out
     assert "error" in captured.err
+
+
+def stepped(time, levels, start_cycle=0):
+    """A waveform that holds levels[n] over clock period n from start_cycle on."""
+    index = np.clip((time // PERIOD).astype(int) - start_cycle, 0, len(levels) - 1)
+    return np.asarray(levels)[index]
+
+
+def pulses(time, starts):
+    enable = np.zeros_like(time)
+    for moment in starts:
+        enable[(time >= moment) & (time < moment + 10e-9)] = 1
+    return enable
+
+
+def test_sum_error_reads_a_known_compression(tmp_path):
+    time = np.arange(0, 1.2e-6, 0.1e-9)
+    cycles = int(1.2e-6 / PERIOD)
+    first = 40
+    ratio = 160 / 161
+    one = np.array([0.0] * first + [0.1 * ratio ** n for n in range(cycles - first)])
+    starts = [first * PERIOD + 1e-9 + 5 * PERIOD * k for k in range(5)]
+    linear = np.zeros(cycles)
+    for k in range(5):
+        linear[first + 5 * k:] += one[first:cycles - 5 * k]
+    # 2 % of the 0.5 V peak lost at the peak, growing with the square of the excursion
+    train = linear - 0.02 * linear ** 2 / 0.5
+    phase = phase_wave(time)
+    for name, levels, events in (("base", np.zeros(cycles), []), ("single", one, starts[:1]),
+                                 ("train", train, starts)):
+        # the strobe at the end of phi1 of period n sees the level of period n
+        vint = 0.4 + stepped(time, levels)
+        columns = {"v(xh.vint)": vint, "v(xh.xdut.phi1)": phase, "v(en)": pulses(time, events)}
+        write(tmp_path / f"sum_{name}.txt", time, columns)
+    figures = post.sum_figures(tmp_path)
+    assert figures["sum_events"] == 5
+    assert figures["sum_error_pct"] == pytest.approx(2 * np.max(linear) / 0.5, rel=0.02)
+    assert figures["sum_peak_mv"] == pytest.approx(np.max(linear) * 1e3, rel=1e-3)
+
+
+def test_sum_refuses_events_off_the_clock(tmp_path):
+    time = np.arange(0, 1.0e-6, 0.1e-9)
+    phase = phase_wave(time)
+    for name, events in (("base", []), ("single", [401e-9]), ("train", [401e-9, 453.5e-9])):
+        columns = {"v(xh.vint)": np.full_like(time, 0.4), "v(xh.xdut.phi1)": phase,
+                   "v(en)": pulses(time, events)}
+        write(tmp_path / f"sum_{name}.txt", time, columns)
+    with pytest.raises(post.fit.FitError, match="whole clock periods"):
+        post.sum_figures(tmp_path)
+
+
+def test_startup_settle_time(tmp_path):
+    time = np.arange(0, 3e-6, 0.1e-9)
+    tau = 0.2e-6
+    vint = 0.4 + 0.3 * np.exp(-time / tau)
+    columns = {"v(xh.vint)": vint, "v(xh.xref.vref_ideal)": np.full_like(time, 0.4),
+               "v(xh.xdut.phi1)": phase_wave(time)}
+    write(tmp_path / "startup.txt", time, columns)
+    figures = post.startup_figures(tmp_path)
+    assert figures["settle_us"] == pytest.approx(tau * np.log(20) * 1e6, abs=0.011)
+
+
+def test_startup_refuses_a_drifting_end(tmp_path):
+    time = np.arange(0, 3e-6, 0.1e-9)
+    columns = {"v(xh.vint)": 0.4 + 0.02 * time / 1e-6,
+               "v(xh.xref.vref_ideal)": np.full_like(time, 0.4),
+               "v(xh.xdut.phi1)": phase_wave(time)}
+    write(tmp_path / "startup.txt", time, columns)
+    with pytest.raises(post.fit.FitError, match="not settled"):
+        post.startup_figures(tmp_path)
+
+
+def test_offset_finds_each_code_rest(tmp_path):
+    schedule = []
+    cycle = 60
+    for value in range(15, 0, -1):
+        length = max(int(np.ceil(80 / value)), 8) + (60 if value == 15 else 0)
+        schedule.append((value, cycle - (60 if value == 15 else 0), cycle + length - (60 if value == 15 else 0)))
+        cycle += length - (60 if value == 15 else 0)
+    levels, bits = [], []
+    level = 0.45
+    for value, first, last in schedule:
+        rest = 0.4 + value * 1e-4 * (1 if value % 2 else -1)
+        ratio = 160 / (160 + value)
+        for _ in range(first, last):
+            level = rest + (level - rest) * ratio
+            levels.append(level)
+            bits.append(value)
+    time = np.arange(0, len(levels) * PERIOD, 0.1e-9)
+    columns = {"v(xh.vint)": stepped(time, levels),
+               "v(xh.xref.vref_ideal)": np.full_like(time, 0.4),
+               "v(xh.xdut.phi1)": phase_wave(time)}
+    code = stepped(time, bits).astype(int)
+    for bit in range(4):
+        columns[f"v(xh.code_{bit})"] = VDD * ((code >> bit) & 1)
+    write(tmp_path / "offset.txt", time, columns)
+    figures = post.offset_figures(tmp_path)
+    for value in range(1, 16):
+        expected = value * 0.1 * (1 if value % 2 else -1)
+        assert figures[f"offset_code{value}_mv"] == pytest.approx(expected, abs=0.02)
