@@ -79,7 +79,7 @@ CPU seconds of one run of each bench at tt, measured around `signoff sim` on an 
 | train | 300 | 140 |
 | noise | AC | 12 |
 
-The whole `signoff run`, with three corners and 16 offset samples, is about 88 CPU minutes. `.ci/run` took 829 s of wall time on 8 cores in a fresh clone, tool installs included.
+The whole `signoff run`, with three corners and 16 offset samples, is about 88 CPU minutes. `.ci/run` took 817 s of wall time on 8 cores in a fresh clone, tool installs included.
 
 ## Use
 
