@@ -63,7 +63,7 @@ with its fix and the test or run in this repository that covers it.
      - minor
      - The sum bench runs at code 1 with events on whole clock periods; the train benches
        accept the phase scatter.
-     - ``benches/blocks/ota_pulse.sp`` (74 to 89 mV measured, see the failure notes); sum and
+     - ``benches/blocks/ota_pulse.sp`` (74 to 89 mV on the first-cut OTA schematic, see the failure notes); sum and
        train_tt benches
    * - R8
      - A crossover at a third of the folding pole and a 12 degree mirror doublet leave 59.5
@@ -71,5 +71,5 @@ with its fix and the test or run in this repository that covers it.
      - minor
      - Small NMOS cascodes (64/0.5 um) keep the folding pole high, and 200 fF on the OTA output
        lowers the crossover to 44 MHz at fast_hot. The whole-circuit loop bench gives 62.3 to
-       79.1 degrees over the corners.
+       79.1 degrees over the corners (schematic, in the signoff run that the README reports).
      - loop bench at every corner; ``benches/blocks/ota_loop.sp``
