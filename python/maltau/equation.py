@@ -8,13 +8,18 @@ PULSE = 10e-9
 BLANK = 30e-9
 
 
+def running_integral(time, value):
+    """Trapezoidal integral of value from the first sample to each sample."""
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+
+
 def cycle_means(time, value, period, start, stop):
     """Mean of value over each whole clock period from start to stop."""
     edges = np.arange(start, stop - period, period)
     if len(edges) < 4:
         raise FitError("fewer than four clock periods to compare")
     ends = edges + period
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    integral = running_integral(time, value)
     at = lambda moments: np.interp(moments, time, integral)
     return edges, (at(ends) - at(edges)) / period
 

@@ -43,8 +43,8 @@ def header(corner_name, mismatch=False, seed=1):
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {combined}/continuous/parameters_fet_{process}.spice",
-        f".include {combined}/continuous/parameters_res_{'nom' if res == 'nom' else res}.spice",
-        f".include {combined}/continuous/parameters_cap_{'nom' if cap == 'nom' else cap}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
     ]
     for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {combined}/continuous/models_{name}.spice")

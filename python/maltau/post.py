@@ -179,8 +179,7 @@ def train_fit(path):
     code = int(codes(sampled, vdd)[first])
     if code == 0:
         raise fit.FitError(f"{path}: code 0 during the train")
-    sink = columns["@v.xh.xsynapse.vsink[i]"]
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (sink[1:] + sink[:-1]) / 2)])
+    integral = equation.running_integral(time, columns["@v.xh.xsynapse.vsink[i]"])
     charges = np.interp(ends + 1e-9, time, integral) - np.interp(starts - 1e-9, time, integral)
     result = equation.fit_train(
         time, columns["@v.xh.xmembrane.vmeter[i]"], starts, charges, period,
@@ -227,10 +226,11 @@ def main(argv=None):
     if not argv or argv[0] not in BENCHES:
         print(f"usage: python3 -m maltau.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder {folder!s}", file=sys.stderr)
+    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not name or not Path(name).is_dir():
+        print(f"error: no run folder {name!r}", file=sys.stderr)
         return 1
+    folder = Path(name)
     try:
         figures = BENCHES[argv[0]](folder)
     except (waveform.WaveformError, fit.FitError) as error:
