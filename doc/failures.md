@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. Every figure is from schematic netlists. Block figures come from the testbench named beside them in benches/blocks, and whole-circuit figures from the bench of signoff/maltau.toml that is named, run with `signoff sim` or `signoff run`.
 
 ## Bias mirror has a zero-current state
 - Seen: in the first OTA pulse testbench the whole circuit stayed dead after the supply ramp. pbias sat at vdd, ncas at 0 V, and the ideal 5 uA source drove ibias to about 110 V.
@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Phase margin of 53 degrees with long NMOS cascodes
 - Cause: L = 1 um cascodes about 200 um wide (about 1 pF of gate capacitance) put the folding-node pole near 150 MHz, against a 55 MHz crossover.
-- Fix: L = 0.75 um. The OTA loop testbench now gives 61 to 62 degrees over the corners and C_int from -16 % to +18 %, with the bank in phi2 and in phi1.
+- Fix: L = 0.75 um. The OTA loop testbench (ota_loop) now gives 61 to 62 degrees over the corners and C_int from -16 % to +18 %, with the bank in phi2 and in phi1.
 
 ## Summing node dips 74 to 89 mV under a 40 uA event
 - Cause: the pair's transconductance (0.58 to 0.70 mS at a 90 uA tail, gm/ID near 14) needs about 60 to 70 mV of input to steer 42 uA. The 63 mV of maltau architecture, Budgets, came from a weak-inversion estimate.
@@ -30,11 +30,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Transconductor tail sinks short of headroom
 - Cause: at the density of the nbias line the sinks under their ncas cascodes kept only 21 to 43 mV above VDSAT with vint at 0.35 V.
-- Fix: a local tail line at a quarter of the unit density, which leaves at least 99 mV on the sinks and 61 mV on the cascodes at slow_cold.
+- Fix: a local tail line at a quarter of the unit density, which leaves at least 99 mV on the sinks and 61 mV on the cascodes at slow_cold (gm_dc).
 
 ## Transconductor output rang and settled slowly
 - Cause: the cascoded output diode loop rang with 25 to 44 % overshoot, and an L = 2 um NMOS mirror lagged by about 3 ns.
-- Fix: 100 fF of MIM on the local cascode gate, a narrow diode cascode, L = 0.35 um diode and output devices, and an L = 0.5 um NMOS mirror. The 1 % settling of a mid-scale step went from 16.6 ns to 4.8 ns at tt. It is still 6.5 ns at slow_cold and fast_hot against the 5 ns pole named in maltau architecture, Blocks.
+- Fix: 100 fF of MIM on the local cascode gate, a narrow diode cascode, L = 0.35 um diode and output devices, and an L = 0.5 um NMOS mirror. The 1 % settling of a mid-scale step went from 16.6 ns to 4.8 ns at tt (gm_step). It is still 6.5 ns at slow_cold and fast_hot against the 5 ns pole named in maltau architecture, Blocks.
 - Tried and dropped: a plain output diode (1.4 to 2.4 % INL) and a feed-forward MIM unit from vint to a fold node (slower, and 47 to 72 fF on vint).
 
 ## Non-overlap gap of 0.248 ns at fast_hot
@@ -55,7 +55,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Fix: the computation moved to benches/loop_gain.ngs in Middlebrook's form, and tests/test_loop_gain.py checks it against a direct break of a two-stage loop at 75 and 20 degrees, where both agree to 0.01 degree. The loop bench now gives 64 degrees at tt.
 
 ## Phase margin of 54.7 degrees at fast_hot in the whole circuit
-- Seen: the first whole-circuit loop bench gave 63.9, 69.3 and 54.7 degrees at tt, slow_cold and fast_hot. The OTA testbench had shown 62 degrees at fast_hot with ideal loads.
+- Seen: the first whole-circuit loop bench (loop, signoff run) gave 63.9, 69.3 and 54.7 degrees at tt, slow_cold and fast_hot. The OTA testbench had shown 62 degrees at fast_hot with ideal loads.
 - Cause: about 35 degrees of excess phase at the 44 MHz crossover at fast_hot. The largest share is the folding-node pole set by the gate capacitance of the 208/0.75 um NMOS cascodes. The 1 kOhm vref source costs about 4 degrees more, through the gate capacitance of the input pair (measured by dropping the source to 1 Ohm in a copy).
 - Tried and dropped: 200 fF of MIM on each bias line (no change), 500 fF of MIM on vref inside the core (0.3 degrees).
 - Fix: NMOS cascodes of 64/0.5 um (5 degrees, with the sinks still 51 mV above VDSAT at slow_cold in ota_dc) and 200 fF of MIM on the OTA output (2 degrees). Both measured with the loop bench at fast_hot in a copy, 62.3 degrees.
@@ -63,7 +63,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Rest offset over 15 mV at several codes
 - Seen: the first whole run gave |mean| + 3 sigma of 15.4 to 21.5 mV at codes 2 to 9, and 10.4 to 14.9 mV at the others (offset bench, 16 samples at tt, schematic). The nominal offsets are 2 to 9 mV above vref and the sample sigma is about 4 mV, against 2.2 mV estimated for the OTA alone.
 - Cause, as far as found: the OTA adds only 0.2 mV at its operating point, and the bank alone with ideal sources injects about 0.3 mV. In the whole circuit vref is kicked by the phi1 edges through the 15 units' S1 and S3 and through the input pair. At tt it rises 20 mV at the start of phi1, has not fully recovered (0.5 mV) when phi1e falls, and drops 30 mV while phi1e falls, so the top plates are reset to a level that syn does not hold in phi2. With the vref source at 1 Ohm instead of 1 kOhm the nominal offsets move by about -8 mV.
-- Attempt 1: 500 fF of MIM from vref to vss inside the core. The nominal offsets fell by 1.6 mV at tt, too little for its area.
+- Attempt 1: 500 fF of MIM from vref to vss inside the core. The nominal offsets (offset bench at tt without mismatch, in a copy) fell by 1.6 mV, too little for its area.
 - Attempt 2: S3 and S4 without their PMOS (0.5 to 1 mV worse), with 0.7 um PMOS (about 0.5 mV better), and S1, S3 and S4 all NMOS only (about 1 mV worse).
 - Attempt 3: the PMOS halves of S1, S3 and S4 as wide as the NMOS (0.7 um), so that their gate overlap cancels the NMOS kick into vref. The nominal offsets fell by 0.5 to 2 mV, and the 16-sample run gave 17.7 mV at code 2, 15.1 mV at code 4 and 9.6 to 14.3 mV at the other codes. This change went in.
 - Not fixed at codes 2 and 4, which stay in signoff/pending. A separate, decoupled reset level for the bank and a smaller input pair are the next things to try.
