@@ -33,6 +33,11 @@ rdc xh.vint xh.syn 10meg
 * i through that wire's resistance R, pushed from the OTA side into vint, is the
 * series voltage R * i of Tian's voltage injection; the second source injects
 * Tian's current into vint.
+* Extraction renumbers the drawn wire, so R is read from a replica of its drawn
+* width and length, which follows the corner and temperature as the wire does.
+.param break_width=1 break_length=60
+rbreak_replica replica 0 sky130_fd_pr__res_generic_m1 w={break_width} l={break_length}
+vreplica replica 0 0
 iseries xh.xdut.xcore.ota_out xh.vint dc 0 ac 0
 ishunt 0 xh.vint dc 0 ac 0
 
@@ -62,7 +67,7 @@ while held < 2
       quit 1
     end
   end
-  let resistance = @r.xh.xdut.xcore.rwire_out[resistance]
+  let resistance = @rbreak_replica[resistance]
   set wire_ohm = "$&resistance"
 
   alter iseries acmag=1

@@ -27,12 +27,6 @@ xs3p top phi1en vref vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 
 xs4n top phi2e syn vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 2.8 kOhm at 0.4 V, slow_cold, tau 0.30 ns with S2
 xs4p top phi2en syn vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* PLATE WIRES
-* Bottom-plate straps are routed away from syn. Their coupling to syn is estimated
-* at 0.05 fF a unit and left out.
-cw_top top vss 0.4f $ 4 um strap to S3 and S4
-cw_bottom bottom vss 0.6f $ 6 um strap to S1 and S2
-
 .ends maltau_bank_unit
 
 .subckt maltau_bank vdd vss vref syn vint phi1 phi1n phi1e phi1en phi2_0 phi2_1 phi2_2 phi2_3 phi2n_0 phi2n_1 phi2n_2 phi2n_3 phi2e_0 phi2e_1 phi2e_2 phi2e_3 phi2en_0 phi2en_1 phi2en_2 phi2en_3
@@ -59,31 +53,5 @@ xu3e vdd vss vref syn vint phi1 phi1n phi1e phi1en phi2_3 phi2n_3 phi2e_3 phi2en
 xu3f vdd vss vref syn vint phi1 phi1n phi1e phi1en phi2_3 phi2n_3 phi2e_3 phi2en_3 maltau_bank_unit
 xu3g vdd vss vref syn vint phi1 phi1n phi1e phi1en phi2_3 phi2n_3 phi2e_3 phi2en_3 maltau_bank_unit
 xu3h vdd vss vref syn vint phi1 phi1n phi1e phi1en phi2_3 phi2n_3 phi2e_3 phi2en_3 maltau_bank_unit
-
-* BANK WIRES
-* Units sit on an 8 um pitch, so the bank is 120 um long. Wires are taken at 0.1 fF/um.
-cw_syn syn vss 12f $ 120 um
-cw_vint vint vss 12f $ 120 um
-cw_vref vref vss 12f $ 120 um
-cw_phi1 phi1 vss 12f $ 120 um
-cw_phi1n phi1n vss 12f $ 120 um
-cw_phi1e phi1e vss 12f $ 120 um
-cw_phi1en phi1en vss 12f $ 120 um
-cw_phi2_0 phi2_0 vss 1f $ 10 um
-cw_phi2n_0 phi2n_0 vss 1f $ 10 um
-cw_phi2e_0 phi2e_0 vss 1f $ 10 um
-cw_phi2en_0 phi2en_0 vss 1f $ 10 um
-cw_phi2_1 phi2_1 vss 2f $ 20 um
-cw_phi2n_1 phi2n_1 vss 2f $ 20 um
-cw_phi2e_1 phi2e_1 vss 2f $ 20 um
-cw_phi2en_1 phi2en_1 vss 2f $ 20 um
-cw_phi2_2 phi2_2 vss 3f $ 30 um
-cw_phi2n_2 phi2n_2 vss 3f $ 30 um
-cw_phi2e_2 phi2e_2 vss 3f $ 30 um
-cw_phi2en_2 phi2en_2 vss 3f $ 30 um
-cw_phi2_3 phi2_3 vss 6f $ 60 um
-cw_phi2n_3 phi2n_3 vss 6f $ 60 um
-cw_phi2e_3 phi2e_3 vss 6f $ 60 um
-cw_phi2en_3 phi2en_3 vss 6f $ 60 um
 
 .ends maltau_bank

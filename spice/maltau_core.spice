@@ -6,17 +6,11 @@ xota vdd vss vref syn ota_out nbias ncas pbias pcas maltau_ota
 
 * output wire from the OTA to the capacitor array, about 60 um of 1 um metal 1
 rwire_out ota_out vint sky130_fd_pr__res_generic_m1 w=1 l=60
-cw_out ota_out vss 6f
 
 * LEAK
 xbank vdd vss vref syn vint
 + phi1 phi1n phi1e phi1en phi2_0 phi2_1 phi2_2 phi2_3 phi2n_0 phi2n_1 phi2n_2 phi2n_3 phi2e_0 phi2e_1 phi2e_2 phi2e_3 phi2en_0 phi2en_1 phi2en_2 phi2en_3
 + maltau_bank
-
-* WIRE LOADS
-* syn and vint each run about 200 um across the array
-cw_syn syn vss 15f
-cw_vint vint vss 20f
 
 * C_INT
 * 160 units of 20 fF, top plates on syn

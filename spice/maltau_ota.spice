@@ -48,10 +48,4 @@ xcomp7 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcomp8 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcomp9 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
-* WIRE LOADS
-cw_fa fa vss 4f    ; 25 um from the pair to the sink
-cw_fb fb vss 4f    ; 25 um from the pair to the sink
-cw_mg mg vss 5f    ; 30 um across the mirror
-cw_out out vss 8f  ; 50 um to the block edge
-
 .ends maltau_ota

@@ -17,17 +17,18 @@ def square(time, period=PERIOD, high=1.8):
 def test_strobe_takes_the_end_of_phi1():
     time = np.linspace(0, 100e-9, 20001)
     phase = square(time)
-    edges, values = fit.strobe(time, time, phase, 0.9)
-    # phi1 crosses mid-swing at 4.9 ns on its way down; the strobe is 0.5 ns earlier
+    edges, values = fit.strobe(time, phase, {"ramp": time, "phase": phase})
+    # phi1 crosses mid-swing at 4.9 ns on its way down; the strobe is 1 ns earlier
     assert np.allclose(np.diff(edges), PERIOD, rtol=1e-3)
-    assert edges[0] == pytest.approx(4.4e-9, abs=0.02e-9)
-    assert np.allclose(values, edges)
+    assert edges[0] == pytest.approx(3.9e-9, abs=0.02e-9)
+    assert np.allclose(values["ramp"], edges)
+    assert np.allclose(values["phase"], 1.8)
 
 
 def test_strobe_without_switching_raises():
     time = np.linspace(0, 100e-9, 101)
     with pytest.raises(fit.FitError):
-        fit.strobe(time, time, np.zeros_like(time), 0.9)
+        fit.strobe(time, np.zeros_like(time), {"ramp": time})
 
 
 @pytest.mark.parametrize("code", [1, 4, 15])

@@ -182,7 +182,12 @@ def test_startup_refuses_a_drifting_end(tmp_path):
         post.startup_figures(tmp_path)
 
 
-def test_offset_finds_each_code_rest(tmp_path):
+def offset_record(path, ripple=0.0):
+    """Codes 15 down to 1, each decaying to 0.4 V +- code x 0.1 mV in steps at the start of phi2.
+
+    ripple is added to vint from 3 ns to 5 ns of every period, which covers the
+    strobe at 3.9 ns and a fifth of the period.
+    """
     schedule = []
     cycle = 60
     for value in range(15, 0, -1):
@@ -199,14 +204,30 @@ def test_offset_finds_each_code_rest(tmp_path):
             levels.append(level)
             bits.append(value)
     time = np.arange(0, len(levels) * PERIOD, 0.1e-9)
-    columns = {"v(xh.vint)": stepped(time, levels),
+    step = np.arange(len(time)) % 100
+    columns = {"v(xh.vint)": stepped(time - PERIOD / 2, levels) + ripple * ((step >= 30) & (step < 50)),
                "v(xh.xref.vref_ideal)": np.full_like(time, 0.4),
                "v(xh.xdut.phi1)": phase_wave(time)}
     code = stepped(time, bits).astype(int)
     for bit in range(4):
         columns[f"v(xh.code_{bit})"] = VDD * ((code >> bit) & 1)
-    write(tmp_path / "offset.txt", time, columns)
+    write(path / "offset.txt", time, columns)
+
+
+def test_offset_finds_each_code_rest(tmp_path):
+    offset_record(tmp_path)
     figures = post.offset_figures(tmp_path)
     for value in range(1, 16):
         expected = value * 0.1 * (1 if value % 2 else -1)
         assert figures[f"offset_code{value}_mv"] == pytest.approx(expected, abs=0.02)
+        assert figures[f"offset_strobe_code{value}_mv"] == pytest.approx(expected, abs=0.02)
+
+
+def test_offset_takes_the_period_mean_not_the_strobe(tmp_path):
+    # 5 mV of ripple over a fifth of the period: the mean rises 1 mV, the strobe 5 mV
+    offset_record(tmp_path, ripple=5e-3)
+    figures = post.offset_figures(tmp_path)
+    for value in range(1, 16):
+        expected = value * 0.1 * (1 if value % 2 else -1)
+        assert figures[f"offset_code{value}_mv"] == pytest.approx(expected + 1, abs=0.02)
+        assert figures[f"offset_strobe_code{value}_mv"] == pytest.approx(expected + 5, abs=0.02)

@@ -13,15 +13,18 @@ def running_integral(time, value):
     return np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
 
 
+def means_between(time, value, edges):
+    """Mean of value between each pair of successive edges."""
+    integral = np.interp(edges, time, running_integral(time, value))
+    return np.diff(integral) / np.diff(edges)
+
+
 def cycle_means(time, value, period, start, stop):
     """Mean of value over each whole clock period from start to stop."""
     edges = np.arange(start, stop - period, period)
     if len(edges) < 4:
         raise FitError("fewer than four clock periods to compare")
-    ends = edges + period
-    integral = running_integral(time, value)
-    at = lambda moments: np.interp(moments, time, integral)
-    return edges, (at(ends) - at(edges)) / period
+    return edges, means_between(time, value, np.append(edges, edges[-1] + period))
 
 
 def response(edges, period, events, charges, tau):

@@ -15,13 +15,17 @@ def falling_edges(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def strobe(time, value, phase, level, guard=0.5e-9):
-    """Sample value at guard before each falling edge of phase (the end of phi1)."""
-    edges = falling_edges(time, phase, level) - guard
+def strobe(time, phase, signals, lead=1e-9):
+    """Sample each signal lead before every falling edge of phase (the end of phi1).
+
+    The edge is taken at half the phase's swing. signals maps names to arrays;
+    returns the strobe times and a map of the sampled values.
+    """
+    edges = falling_edges(time, phase, np.max(phase) / 2) - lead
     edges = edges[(edges > time[0]) & (edges < time[-1])]
     if len(edges) < 3:
-        raise FitError("fewer than three strobes: the phase never switched")
-    return edges, np.interp(edges, time, value)
+        raise FitError("fewer than three strobes: the clock generator never switched")
+    return edges, {name: np.interp(edges, time, value) for name, value in signals.items()}
 
 
 def minimize(cost, grid, what, iterations=80):

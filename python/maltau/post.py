@@ -13,19 +13,12 @@ import numpy as np
 from maltau import equation, fit, waveform, worst
 
 UNIT_RATIO = 160  # C_int over one bank unit
-# vint is strobed this long before phi1 falls, ahead of the early phase phi1e
-STROBE_LEAD = 1e-9
 PHASE = "v(xh.xdut.phi1)"
 CODE_BITS = [f"v(xh.code_{bit})" for bit in range(4)]
 
 
 def strobes(time, columns, names):
-    level = np.max(columns[PHASE]) / 2
-    edges = fit.falling_edges(time, columns[PHASE], level) - STROBE_LEAD
-    edges = edges[(edges > time[0]) & (edges < time[-1])]
-    if len(edges) < 3:
-        raise fit.FitError("fewer than three strobes: the clock generator never switched")
-    return edges, {name: np.interp(edges, time, columns[name]) for name in names}
+    return fit.strobe(time, columns[PHASE], {name: columns[name] for name in names})
 
 
 def codes(sampled, vdd):
@@ -125,26 +118,34 @@ def sum_figures(folder):
 
 
 def offset_figures(folder):
+    """Rest of vint at each code: the asymptote of its per-period means, with the strobed rest beside it."""
     names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", PHASE] + CODE_BITS
     time, columns = waveform.read(folder / "offset.txt", names)
     vdd = np.max(columns[PHASE])
     edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS)
     code = codes(sampled, vdd)
-    figures = {}
+    # period i runs from strobe i to strobe i + 1, and its phi2 leaks at code[i]
+    means = equation.means_between(time, columns["v(xh.vint)"], edges)
+    reference = equation.means_between(time, columns["v(xh.xref.vref_ideal)"], edges)
+    mean_rest, strobe_rest = {}, {}
     for value, first, last in segments(edges, code):
         if value == 0:
             continue
-        # half a tau of strobes at the end of the segment; the first strobe of a
+        # half a tau of periods at the end of the segment; the first period of a
         # segment may still carry the old code
         length = max(int(np.ceil(UNIT_RATIO / 2 / value)), 8)
-        keep = slice(max(first + 1, last - length), last)
+        start = max(first + 1, last - length)
+        stop = min(last, len(means))
         ratio = UNIT_RATIO / (UNIT_RATIO + value)
-        rest = fit.asymptote(sampled["v(xh.vint)"][keep], ratio)
-        figures[value] = (rest - np.mean(sampled["v(xh.xref.vref_ideal)"][keep])) * 1e3
-    missing = [value for value in range(1, 16) if value not in figures]
+        level = np.mean(reference[start:stop])
+        mean_rest[value] = (fit.asymptote(means[start:stop], ratio) - level) * 1e3
+        strobe_rest[value] = (fit.asymptote(sampled["v(xh.vint)"][start:last], ratio) - level) * 1e3
+    missing = [value for value in range(1, 16) if value not in mean_rest]
     if missing:
         raise fit.FitError(f"no rest found for codes {missing}")
-    return {f"offset_code{value}_mv": figures[value] for value in range(1, 16)}
+    figures = {f"offset_code{value}_mv": mean_rest[value] for value in range(1, 16)}
+    figures.update({f"offset_strobe_code{value}_mv": strobe_rest[value] for value in range(1, 16)})
+    return figures
 
 
 def startup_figures(folder):
