@@ -2,12 +2,15 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/maltau.toml
+CORE_CONFIG := signoff/maltau_core.toml
+MAIN_JOBS ?= 5
+CORE_JOBS ?= 3
 CORNERS := tt slow_cold fast_hot
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: main venv tables blocks test clean
+.PHONY: main venv tables blocks crossings test clean
 
 # typical spike trains through the whole circuit, with a plot of isyn against the equation
 main: venv
@@ -31,9 +34,18 @@ blocks: venv
 		$(PY) -m maltau.kit $$deck --corner $$corner || exit 1; \
 	done; done
 
+# shortest testbench of each block at the crossings of the ranges, outside CI
+crossings: venv
+	$(PY) -m maltau.crossings
+
+# The two configurations run side by side, with the cores split between them.
 test: venv tables
 	$(PY) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG) -j $(CORE_JOBS) > build/maltau_core.run.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(MAIN_JOBS); main=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "== $(CORE_CONFIG)"; cat build/maltau_core.run.log; \
+	test $$main -eq 0 && test $$drawn -eq 0
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

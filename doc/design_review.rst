@@ -73,3 +73,63 @@ with its fix and the test or run in this repository that covers it.
        lowers the crossover to 44 MHz at fast_hot. The whole-circuit loop bench gives 62.3 to
        79.1 degrees over the corners (schematic, in the signoff run that the README reports).
      - loop bench at every corner; ``benches/blocks/ota_loop.sp``
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every row at every corner on the schematic except the rest offset at codes 2
+and 4. A second review read its netlists, benches and waveforms, and then the revised plan
+(maltau architecture, Revision after the first circuit) against the specification and the landed
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The offset bench read vint 1 ns before phi1 falls, on the clock ripple. With no mismatch
+       at tt that reads 4.0 to 4.9 mV at codes 11 to 14 where the period mean is 1.7 to 1.9 mV,
+       and maltau_gm and the membrane see the mean.
+     - serious
+     - The rest is the asymptote of the per-period means of vint. The strobed rest is printed
+       beside it as ``offset_strobe_codeN_mv`` and gates nothing.
+     - offset bench; ``tests/test_post.py`` on a record with 5 mV of ripple over a fifth of each
+       period, where the mean must read 1 mV and the strobe 5 mV
+   * - R10
+     - vref is both the OTA input and the reset node of S1 and S3, and the phi1 edges kick it by
+       18 to 26 mV through the switches and the input pair.
+     - serious
+     - Kept as a fallback only. With R9 every code meets its row (worst 12.5 mV at code 1 over 16
+       samples), so the reset path was not changed.
+     - offset bench, 16 samples at tt
+   * - R11
+     - The loop bench broke the loop at a schematic resistor that C-only extraction renumbers.
+     - serious
+     - The break is drawn as metal 1 under the resistor marker, which extracts as
+       res_generic_m1. The bench reads its resistance from a replica of the drawn width and
+       length at the same corner.
+     - loop bench on the extracted core at every corner
+   * - R12
+     - maltau_core used subcircuits that are no longer listed cells, and LVS refuses the ideal
+       wire capacitors of its files.
+     - serious
+     - maltau_core's schematic is the list of its three files, which lost their wire capacitors.
+     - LVS of maltau_core in ``signoff/maltau_core.toml``
+   * - R13
+     - Two configurations run one after the other take 30 to 35 minutes.
+     - serious
+     - ``make test`` runs them side by side with five and three cores, and the corner fault is
+       aimed at the loop bench.
+     - wall time of ``.ci/run`` in a clean clone
+   * - R14
+     - The rest current of isyn spans 0.1 nA to 0.52 uA over 16 samples, so small events are
+       lost in some samples and the membrane carries up to a quarter of full scale in others.
+     - serious
+     - The current-defining devices of maltau_gm are sized for matching. The remaining rest
+       current is the transconductor's offset, the first target of the offset trim.
+     - ``benches/blocks/gm_match.sp``, 16 fixed-seed samples at tt, outside CI

@@ -27,8 +27,16 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(corner_name, mismatch=False, seed=1):
-    corner = corners()[corner_name]
+def resolve(corner):
+    """A corner of the limits by name, or a table with name, process, vdd, temp, res and cap."""
+    if isinstance(corner, str):
+        return corners()[corner]
+    return corner
+
+
+def header(corner, mismatch=False, seed=1):
+    corner = resolve(corner)
+    corner_name = corner["name"]
     combined = pdk_combined()
     process = corner["process"]
     res = corner.get("res", "nom")
@@ -60,13 +68,13 @@ def header(corner_name, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, corner_name, workdir, mismatch=False, seed=1, timeout=1800):
+def run(deck_text, corner, workdir, mismatch=False, seed=1, timeout=1800):
     """Run one deck at one corner in its own folder and return its standard output."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     title, _, body = deck_text.partition("\n")
     deck = workdir / "run.sp"
-    deck.write_text(title + "\n" + header(corner_name, mismatch, seed) + body)
+    deck.write_text(title + "\n" + header(corner, mismatch, seed) + body)
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"

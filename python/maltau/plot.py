@@ -1,6 +1,7 @@
-"""Plots for the datasheet from bench records.
+"""Plots for the datasheet from bench records and the layout.
 
 Usage: python3 -m maltau.plot train FOLDER OUT.png
+       python3 -m maltau.plot layout GDS OUT.png
 """
 
 import sys
@@ -39,12 +40,55 @@ def train(folder, out):
     figure.savefig(out, dpi=90)
 
 
+# drawn from the bottom up: (layer, datatype), colour, name
+LAYOUT_LAYERS = [
+    ((64, 20), "#b8d8b8", "n-well"),
+    ((65, 20), "#2e8b57", "diffusion"),
+    ((66, 20), "#d03030", "poly"),
+    ((67, 20), "#9370db", "li1"),
+    ((68, 20), "#4169e1", "metal 1"),
+    ((69, 20), "#ff8c00", "metal 2"),
+    ((70, 20), "#20b2aa", "metal 3"),
+    ((89, 44), "#8b4513", "MIM"),
+    ((71, 20), "#c71585", "metal 4"),
+]
+
+
+def layout(gds, out):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+    from matplotlib.patches import Patch
+
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()
+    if len(top) != 1:
+        raise ValueError(f"{gds}: expected one top cell, found {len(top)}")
+    cell = top[0]
+    figure, axis = plt.subplots(figsize=(7, 7))
+    for (layer, datatype), colour, _ in LAYOUT_LAYERS:
+        shapes = cell.get_polygons(layer=layer, datatype=datatype)
+        axis.add_collection(PolyCollection([shape.points for shape in shapes], facecolors=colour,
+                                           edgecolors="none", alpha=0.45))
+    (left, bottom), (right, top_edge) = cell.bounding_box()
+    axis.set_xlim(left, right)
+    axis.set_ylim(bottom, top_edge)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{cell.name}, {right - left:.1f} um x {top_edge - bottom:.1f} um", fontsize=9)
+    axis.legend(handles=[Patch(color=colour, alpha=0.6, label=name) for _, colour, name in LAYOUT_LAYERS],
+                fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] != "train":
+    plots = {"train": train, "layout": layout}
+    if len(argv) != 3 or argv[0] not in plots:
         print(__doc__, file=sys.stderr)
         return 2
-    train(Path(argv[1]), Path(argv[2]))
+    plots[argv[0]](Path(argv[1]), Path(argv[2]))
     return 0
 
 

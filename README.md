@@ -33,8 +33,8 @@ maltau_core holds the OTA, C_int and the bank, and is the part that will be draw
 - vint is strobed once per clock period, 1 ns before phi1 falls, so the switching steps do not bias the fit. tau comes from an exponential with a free rest level fitted to a whole decay. The local tau at 400 mV and 40 mV comes from the per-cycle ratio of the strobes within 25 % of that excursion, against a rest fitted to the tail of the decay.
 - The trains compare isyn, averaged over each clock period, with the equation whose gain, tau and baseline are fitted. The weight of each event is the charge that the synapse stand-in delivered. Periods within a pulse or the 30 ns after it are left out, and the error is the worst difference over the fitted peak.
 - The sum bench records a baseline without events, one event and the train, all from the same power-up, and compares the train with shifted copies of the single event.
-- The offset is the asymptote of each code's strobes over its last half tau (at least 8 periods), with the per-cycle ratio of the ideal leak, taken against the 0.4 V of the reference source.
-- The loop gain is found by Tian's method at the wire from the OTA output to the capacitor array, with the switches held in phi2 at code 15 and in phi1, and a bench-only 10 MOhm from vint to syn for the operating point.
+- The offset is the asymptote of the per-period means of vint over each code's last half tau (at least 8 periods), with the per-cycle ratio of the ideal leak, taken against the 0.4 V of the reference source. maltau_gm and the membrane see the mean, not the level at the strobe, which sits on the clock ripple and reads 3 to 5 mV higher. The bench prints the strobed rest beside it, and that figure gates nothing.
+- The loop gain is found by Tian's method at the wire from the OTA output to the capacitor array, with the switches held in phi2 at code 15 and in phi1, and a bench-only 10 MOhm from vint to syn for the operating point. That wire is drawn as metal 1 under the resistor marker, and its resistance comes from a replica of its drawn width and length, because extraction renumbers it.
 
 ## Results
 

@@ -66,7 +66,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Attempt 1: 500 fF of MIM from vref to vss inside the core. The nominal offsets (offset bench at tt without mismatch, in a copy) fell by 1.6 mV, too little for its area.
 - Attempt 2: S3 and S4 without their PMOS (0.5 to 1 mV worse), with 0.7 um PMOS (about 0.5 mV better), and S1, S3 and S4 all NMOS only (about 1 mV worse).
 - Attempt 3: the PMOS halves of S1, S3 and S4 as wide as the NMOS (0.7 um), so that their gate overlap cancels the NMOS kick into vref. The nominal offsets fell by 0.5 to 2 mV, and the 16-sample run gave 17.7 mV at code 2, 15.1 mV at code 4 and 9.6 to 14.3 mV at the other codes. This change went in.
-- Not fixed at codes 2 and 4, which stay in signoff/pending. A separate, decoupled reset level for the bank and a smaller input pair are the next things to try.
+- Second cause: the bench judged the wrong quantity. It read vint 1 ns before phi1 falls, which sits on the clock ripple, while maltau_gm and the membrane see the mean of vint over each period. With no mismatch at tt the strobe read 4.0 to 4.9 mV above 0.4 V at codes 11 to 14 where the period mean was 1.7 to 1.9 mV.
+- Fix: the offset is now the asymptote of the per-period means, with the strobed rest printed beside it. With 16 samples at tt every code meets its row, from 7.8 mV (code 11) to 12.5 mV (code 1) as |mean| + 3 sigma, with a sigma of 2.4 to 3.6 mV. The strobed figures of the same run are 3 to 5 mV higher (offset bench, `signoff sim` at tt with 16 samples, schematic without the estimated wire loads of the drawn core). The separate reset node for the bank was therefore not tried.
 
 ## Transconductor slow out of zero current
 - Seen: in the 100 MHz, code 15 train of main_typical the isyn averages of the first one or two periods after an event lie below the fitted equation, and before the first event isyn sits at 0 against a fitted baseline of about 20 nA (doc/train_tt.png).
