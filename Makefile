@@ -10,7 +10,7 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: main venv tables blocks crossings test clean
+.PHONY: main venv tables blocks crossings layout test clean
 
 # typical spike trains through the whole circuit, with a plot of isyn against the equation
 main: venv
@@ -38,8 +38,12 @@ blocks: venv
 crossings: venv
 	$(PY) -m maltau.crossings
 
+layout: venv
+	$(PY) layout/maltau_core.py
+	$(PY) -m maltau.plot layout build/gds/maltau_core.gds doc/maltau_core.png
+
 # The two configurations run side by side, with the cores split between them.
-test: venv tables
+test: venv tables layout
 	$(PY) -m pytest -q tests
 	signoff run $(CORE_CONFIG) -j $(CORE_JOBS) > build/maltau_core.run.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) -j $(MAIN_JOBS); main=$$?; \

@@ -35,7 +35,7 @@ rdc xh.vint xh.syn 10meg
 * Tian's current into vint.
 * Extraction renumbers the drawn wire, so R is read from a replica of its drawn
 * width and length, which follows the corner and temperature as the wire does.
-.param break_width=1 break_length=60
+.param break_width=1 break_length=2.5
 rbreak_replica replica 0 sky130_fd_pr__res_generic_m1 w={break_width} l={break_length}
 vreplica replica 0 0
 iseries xh.xdut.xcore.ota_out xh.vint dc 0 ac 0

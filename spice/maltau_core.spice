@@ -4,8 +4,8 @@
 * INTEGRATOR
 xota vdd vss vref syn ota_out nbias ncas pbias pcas maltau_ota
 
-* output wire from the OTA to the capacitor array, about 60 um of 1 um metal 1
-rwire_out ota_out vint sky130_fd_pr__res_generic_m1 w=1 l=60
+* loop break, drawn as 2.5 um of 1 um metal 1 under the resistor marker
+rwire_out ota_out vint sky130_fd_pr__res_generic_m1 w=1 l=2.5
 
 * LEAK
 xbank vdd vss vref syn vint
