@@ -36,14 +36,18 @@ xtailc_ref source_ref ncas tail_ref vss sky130_fd_pr__nfet_01v8 w=9.6 l=0.5 nf=2
 * 12 uA at the pbias unit density, so each folded branch carries 4 uA plus or minus the signal
 xfold_in fold_in pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=2 nf=2 ad=4.176 as=8.352 pd=29.38 ps=58.76
 xfold_ref fold_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=2 nf=2 ad=4.176 as=8.352 pd=29.38 ps=58.76
-* 4 uA at the pcas unit density
-xfoldc_in sum pcas fold_in vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78
-xfoldc_ref mirror pcas fold_ref vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78
+* 4 uA at twice the pcas unit density. Narrow cascodes load the sum and mirror
+* nodes less, which pays for the slower mirror below. The folding sources keep
+* about 60 mV above vdsat at slow_cold.
+xfoldc_in sum pcas fold_in vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xfoldc_ref mirror pcas fold_ref vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * NMOS MIRROR
-* L=0.5 keeps the mirror node pole near the sum node pole
-xmirror_in mirror_tail_in mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_out mirror_tail_out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The mirror mismatch sets most of the rest current of isyn. A larger area also
+* loads the mirror node, so W/L 1.2/0.8 lowers gm/ID instead (12 rather than 17)
+* and gives up some settling time for the smaller error.
+xmirror_in mirror_tail_in mirror vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.8 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xmirror_out mirror_tail_out mirror vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.8 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * 4 uA at the ncas unit density
 xmirrorc_in mirror ncas mirror_tail_in vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirrorc_out sum ncas mirror_tail_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

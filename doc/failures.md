@@ -73,3 +73,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Seen: in the 100 MHz, code 15 train of main_typical the isyn averages of the first one or two periods after an event lie below the fitted equation, and before the first event isyn sits at 0 against a fitted baseline of about 20 nA (doc/train_tt.png).
 - Cause: at rest the output mirror of maltau_gm carries no current, and from there its 1 % settling takes 14 to 18 ns (gm_step), against about 5 ns from mid scale.
 - Not fixed. The row is met with 2.84 % of peak at tt, and the 30 ns blanking after each pulse hides most of it. A small standing current in the output mirror, subtracted at the output, is the fix to try.
+
+## Transconductor rest current over mismatch
+- Seen: over 16 mismatch samples at tt (gm_match, one deck with 16 copies of maltau_gm, each with its own bias and membrane, seed 1) the rest current of isyn ran from 0.003 nA to 1.13 uA, with a mean of 175 nA and a sigma of 289 nA (327 nA from the DC line extrapolated to rest). In 6 of the 16 samples the output was cut off at rest, so a 1.25 mV step of vint gave no isyn. The design review asks for 40 nA.
+- Cause: isyn is the difference of two 4 uA folded branches. The NMOS mirror (2/0.5 um) alone gives about 290 nA of sigma, the folding sources about 144 nA and the tails about 104 nA. The mirror's error current times its node time constant is roughly fixed for a given area, so lowering its gm/ID or growing its area trades settling for accuracy one for one.
+- Attempt 1: longer tails (51.2/4 um and 76.8/6 um). 317 and 318 nA, with the 1 % settling of a mid-scale step at tt going from 4.8 ns to 7.2 and 9.9 ns (gm_step).
+- Attempt 2: a slower, better matched mirror (4/2, 8/4, 0.5/2, 1/1, 0.6/1.2 um), alone or with longer tails and folding sources. 124 to 224 nA, at 8.1 to 29 ns of settling.
+- Attempt 3: a replica of the input side biasing the folding gates, a single-ended output and half the degeneration, so that no mirror carries the signal. 20.6 nA, but 44 ns of settling at slow_cold, a start-up of about 1.5 us, and no rejection of disturbances on ncas. Not taken.
+- Went in: the mirror at 1.2/0.8 um (gm/ID 12 rather than 17) and the folding cascodes at 4.8/0.5 um, which load the sum and mirror nodes less. Sigma 261 nA (209 nA of the plain rest current), mean 132 nA, 5 of 16 samples cut off, settling 6.5, 5.8 and 6.6 ns at tt, slow_cold and fast_hot against 4.8, 6.5 and 6.5 ns before, so the slowest corner is unchanged (gm_match and gm_step, schematic). gm_dc at slow_cold keeps 62 mV on the tails, 0.52 % INL and 1.76 uA at vint = 0.9 V.
+- Not fixed. The 40 nA of the design review needs the reference current taken out of the signal path, a change of the block's topology. The rest current stands as the transconductor's offset in the README and in signoff/pending.
