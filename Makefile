@@ -3,8 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/maltau.toml
 CORE_CONFIG := signoff/maltau_core.toml
-MAIN_JOBS ?= 5
-CORE_JOBS ?= 3
+MAIN_JOBS ?= 6
+CORE_JOBS ?= 2
 CORNERS := tt slow_cold fast_hot
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 .PHONY: main venv tables blocks crossings layout test clean
 
 # typical spike trains through the whole circuit, with a plot of isyn against the equation
-main: venv
+main: venv layout
 	signoff sim $(CONFIG) train_tt --corner tt
 	$(PY) -m maltau.plot train build/signoff/maltau.sim.train_tt/spec/train_tt/tt doc/train_tt.png
 
