@@ -104,8 +104,10 @@ netlists.
      - vref is both the OTA input and the reset node of S1 and S3, and the phi1 edges kick it by
        18 to 26 mV through the switches and the input pair.
      - serious
-     - Kept as a fallback only. With R9 every code meets its row (worst 12.5 mV at code 1 over 16
-       samples), so the reset path was not changed.
+     - Kept as a fallback only. With R9 every code meets its row (worst 12.5 mV at code 1 on the
+       schematic, 12.0 mV at code 3 on the extracted core, 16 samples each), so the reset path was
+       not changed. On the first drawn core the separate reset node was simulated and did not cure
+       its offset, which came from top-plate stray (see the failure notes).
      - offset bench, 16 samples at tt
    * - R11
      - The loop bench broke the loop at a schematic resistor that C-only extraction renumbers.
@@ -113,23 +115,25 @@ netlists.
      - The break is drawn as metal 1 under the resistor marker, which extracts as
        res_generic_m1. The bench reads its resistance from a replica of the drawn width and
        length at the same corner.
-     - loop bench on the extracted core at every corner
+     - loop bench on the extracted core at every corner (63.0 to 79.5 degrees in the last CI run)
    * - R12
      - maltau_core used subcircuits that are no longer listed cells, and LVS refuses the ideal
        wire capacitors of its files.
      - serious
      - maltau_core's schematic is the list of its three files, which lost their wire capacitors.
-     - LVS of maltau_core in ``signoff/maltau_core.toml``
+     - LVS of maltau_core in ``signoff/maltau_core.toml`` (318 devices, 29 ports)
    * - R13
      - Two configurations run one after the other take 30 to 35 minutes.
      - serious
      - ``make test`` runs them side by side with five and three cores, and the corner fault is
        aimed at the loop bench.
-     - wall time of ``.ci/run`` in a clean clone
+     - wall time of ``.ci/run`` in a clean clone (28.5 minutes on 8 cores)
    * - R14
      - The rest current of isyn spans 0.1 nA to 0.52 uA over 16 samples, so small events are
        lost in some samples and the membrane carries up to a quarter of full scale in others.
      - serious
-     - The current-defining devices of maltau_gm are sized for matching. The remaining rest
-       current is the transconductor's offset, the first target of the offset trim.
+     - The NMOS mirror and the folding cascodes of maltau_gm were resized within the block's
+       settling, for a sigma of 261 nA against 327 nA. The 40 nA asked for needs a new topology,
+       so the row stands open in ``signoff/pending`` and the rest current is stated as the
+       transconductor's offset, the first target of the offset trim.
      - ``benches/blocks/gm_match.sp``, 16 fixed-seed samples at tt, outside CI

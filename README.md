@@ -13,7 +13,15 @@ maltau is the excitatory synaptic input of an accelerated neuromorphic chip on S
   ibias (5 uA) ──► maltau_bias ──► nbias, ncas, pbias, pcas
 ```
 
-maltau_core holds the OTA, C_int and the bank, and is the part that will be drawn.
+maltau_core holds the OTA, C_int and the bank, and is drawn by a gdstk script. The bias mirror, the clock generator and the transconductor stay schematics. The transconductor has an untrimmed offset, which is given below under Results.
+
+![maltau_core](doc/maltau_core.png)
+
+## Layout
+
+maltau_core is 161.1 um by 140.3 um. The 255 MIM units of 20 fF form one array of 15 rows by 17 columns, with a ring of dummies around it. The bank is the centre row, its bits placed 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 from left to right, so each bit and the 160 units of C_int have their centroid at the array centre. Every bank unit sits directly over its own switch cell, and each top-plate wire has a vdd shield against the phase lines, which leaves 3.1 fF of stray on a top plate. syn enters the switch row at its left end and the phase lines leave at its right end, so no syn wire crosses a phase line or a bottom-plate wire. The OTA sits to the left, with its input pair drawn common centroid with dummy fingers and its sinks and mirror interdigitated. The OTA output reaches the array through 2.5 um of 1 um metal 1 under the resistor marker, which extracts as res_generic_m1 and is where the loop bench breaks the loop.
+
+layout/maltau_core.py places the cells and wires the array, layout/ota.py draws every MOS, the OTA and the bank switch cell, and layout/layers.py holds the GDS layers. `make layout` writes build/gds/maltau_core.gds and redraws doc/maltau_core.png from it (python/maltau/plot.py).
 
 ## Ports
 
@@ -38,67 +46,78 @@ maltau_core holds the OTA, C_int and the bank, and is the part that will be draw
 
 ## Results
 
-Every figure below comes from the schematic netlists, in the run of `signoff run signoff/maltau.toml` (`make test`) on the circuits of this commit. None comes from an extracted layout or from the model yet. The run ends in SIGNOFF OPEN, because the unmet rows stand in signoff/pending.
+The figures below come from the `.ci/run` of this commit in a fresh clone (`make test`, so `signoff run` of both configurations side by side). In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. No figure comes from the model, which is not built yet. signoff/maltau_core.toml ends in SIGNOFF PASS and signoff/maltau.toml in SIGNOFF OPEN, with the model row and the project's own open items in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| tau_code1, tau against C_int/(f C_s) at code 1 (%) | ±12 | 0.21 | 0.63 | 0.21 | met |
-| tau_code4 (%) | ±12 | 1.08 | 0.86 | 1.41 | met |
-| tau_code15 (%) | ±12 | 5.06 | 4.67 | 5.21 | met |
-| swing_code1, tau at 400 mV against 40 mV (%) | ±8 | -0.87 | -0.01 | 1.33 | met |
-| swing_code15 (%) | ±8 | -0.59 | -0.39 | -1.11 | met |
-| sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.19 | 0.16 | 0.10 | met |
-| phase_margin (deg) | ≥ 60 | 72.8 | 79.1 | 62.3 | met |
-| startup (us) | ≤ 2 | 1.02 | 1.13 | 0.90 | met |
-| offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.6 to 17.7 | | | codes 2 and 4 missed (17.7 and 15.1), the rest met |
-| power (uW) | ≤ 800 | 605 | | | met |
-| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 2.84 | | | met |
-| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 1.12 | 1.65 | 0.25 | met |
+| tau_code1, tau against C_int/(f C_s) at code 1 (%) | ±12 | -0.21 | -0.09 | -0.08 | met |
+| tau_code4 (%) | ±12 | 0.74 | 0.91 | 0.72 | met |
+| tau_code15 (%) | ±12 | 4.12 | 3.91 | 4.53 | met |
+| swing_code1 and swing_code1_extracted, tau at 400 mV against 40 mV (%) | ±8 | -0.05 | -0.04 | 0.05 | met |
+| swing_code15 and swing_code15_extracted (%) | ±8 | 1.71 | 1.10 | 0.35 | met |
+| sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.14 | 0.12 | 0.17 | met |
+| phase_margin (deg) | ≥ 60 | 73.4 | 79.5 | 63.0 | met |
+| startup (us) | ≤ 2 | 1.02 | 1.13 | 0.91 | met |
+| offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.3 (code 4) to 12.0 (code 3) | | | met |
+| power (uW) | ≤ 800 | 667 | | | met |
+| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 1.02 | | | met |
+| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 0.78 | 0.48 | 1.87 | met |
 | model_tau (%) | ≤ 5 | | | | not built, pending |
-| noise, estimate from .noise (uV) | ≤ 200, stretch | 244 | 230 | 281 | missed, gates nothing |
+| noise, estimate from .noise (uV) | ≤ 200, stretch | 224 | 213 | 257 | missed, gates nothing |
+
+The rest offset of the integrator has a mean of -0.5 to +2.0 mV and a sigma of 2.9 to 3.9 mV over the 16 samples. The strobed rest, which gates nothing, reads 15.8 to 19.1 mV as \|mean\| + 3 sigma. The drawn core has 1488 fF of extracted wiring and an area of 22,597 um², and it passes DRC (KLayout deck and Magic's full rules) and LVS (318 devices, 29 ports).
+
+The transconductor has an untrimmed offset of its own. Over 16 mismatch samples at tt (benches/blocks/gm_match.sp, schematic, outside CI) the rest current of isyn has a mean of 132 nA and a sigma of 261 nA as extrapolated from its DC line, and in 5 of the 16 samples the output is cut off at rest, so that events below a few millivolts of vint give no isyn. That is about 65 mV of input-referred offset at 4 uS. It is the first target of the offset trim. The design review's 40 nA needs a new topology of maltau_gm, and the failure notes give the attempts.
 
 ![isyn against the equation](doc/train_tt.png)
 
-The plot shows the two trains of the main_typical row at tt, with isyn averaged over each clock period against the fitted equation. It was made by the plot step of `make` from the train_tt run of the same `signoff run`.
+The plot shows the two trains of the main_typical row at tt, with isyn averaged over each clock period against the fitted equation. It was drawn by `python -m maltau.plot train` (the plot step of `make`) from the train_tt records of the same `.ci/run`, with the extracted core.
 
 The integrated noise is an estimate from `.noise` with the switches held in phi2, because ngspice has no periodic noise analysis. It is a stretch row and gates nothing.
 
+The shortest testbench of each block also ran at five crossings of the specification's ranges (doc/crossings.md). Every block works there, and the OTA misses its gain and stack-margin budgets at fast devices and 85 C by the same amounts as at fast_hot.
+
 ## Run time
 
-CPU seconds of one run of each bench at tt, measured around `signoff sim` on an 8-core machine before the last change to the bank switches (the sum bench runs at 1.62 V and 0 C, the offset bench without mismatch):
+Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time (164 CPU minutes in all on 8 cores):
 
-| Bench | Clock periods | CPU (s) |
-|---|---|---|
-| tau | 780 | 324 |
-| sum | 356 in four transients | 162 |
-| loop | AC | 23 |
-| offset | 336 | 157 |
-| power | 80 | 42 |
-| startup | 300 | 123 |
-| train_tt | 80 + 300 at 12.5 MHz, then 280 | 401 |
-| train | 300 | 140 |
-| noise | AC | 12 |
+| Bench | Configuration | Clock periods | Runs | Seconds a run |
+|---|---|---|---|---|
+| tau | both | 780 | 3 each | 483 to 618 |
+| sum | maltau | 356 in four transients | 3 | 203 to 212 |
+| loop | maltau | AC | 3, and 3 more for the planted fault | 12 to 23 |
+| offset | maltau | 336 | 16 | 230 to 281 |
+| power | maltau | 80 | 1 | 54 |
+| startup | maltau | 300 | 3 | 165 to 188 |
+| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 574 |
+| train | maltau | 300 | 3 | 191 to 208 |
+| noise | maltau | AC | 3 | 8 to 11 |
 
-The whole `signoff run`, with three corners and 16 offset samples, is about 88 CPU minutes. `.ci/run` took 817 s of wall time on 8 cores in a fresh clone, tool installs included.
+DRC, LVS and extraction of the core take under 20 s, and the layout fault a few seconds more. signoff/maltau.toml took 1649 s on six cores and signoff/maltau_core.toml 1112 s on two, and `.ci/run` took 28.5 minutes of wall time, tool installs included.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | runs the typical spike trains through the whole circuit (`signoff sim`, bench train_tt at tt), prints the fitted tau and the equation error, and writes doc/train_tt.png (isyn against the equation) |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/maltau.toml`, then the pending list |
+| `make` | draws the core, runs the typical spike trains through the whole circuit (`signoff sim`, bench train_tt at tt), prints the fitted tau and the equation error, and writes doc/train_tt.png (isyn against the equation) |
+| `make test` | what CI runs: the device tables, the layout, the Python tests, then `signoff run` of signoff/maltau.toml and signoff/maltau_core.toml side by side on six and two cores, then the pending list |
+| `make layout` | build/gds/maltau_core.gds and doc/maltau_core.png |
 | `make tables` | gm/ID, switch and delay tables of the kit's unit devices at every corner, into build/tables |
 | `make blocks` | every block testbench in benches/blocks at every corner |
+| `make crossings` | the shortest testbench of each block at the crossings of the ranges (doc/crossings.md), outside CI |
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The Python parts need numpy, matplotlib and pytest, which `make` installs into build/venv from requirements.txt.
+To run one bench at one corner while designing, run `make layout` once (it also sets up build/venv, which the benches' post-processing runs in), then for example `signoff sim signoff/maltau.toml tau --corner tt`. Add `--schematic` to simulate maltau_core from its netlists rather than its layout, and `--out FOLDER` to run two benches at once.
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The Python parts need numpy, matplotlib, pytest and gdstk, which `make` installs into build/venv from requirements.txt.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: maltau_bias, maltau_ota, maltau_bank, maltau_clkgen, maltau_gm, maltau_core and the top cell maltau |
+| spice/ | one hand-written subcircuit a block: maltau_bias, maltau_ota, maltau_bank, maltau_clkgen, maltau_gm, maltau_core and the top cell maltau; the three files of maltau_core carry no wire loads, because extraction supplies them |
+| layout/ | the gdstk script of maltau_core, with its device and cell code and its layer table |
 | benches/ | one ngspice deck a bench of the specification, the bench surroundings (maltau_fixture.spice) and the loop-gain script; benches/blocks holds the block testbenches |
-| python/maltau/ | device tables, the waveform reader, the tau fitter, the equation check, the worst-case picks and the bench post-processing |
-| signoff/ | the configuration, the specification's limits and the pending list |
+| python/maltau/ | device tables, the waveform reader, the tau fitter, the equation check, the worst-case picks, the bench post-processing, the crossings and the plots |
+| signoff/ | the two configurations, the specification's limits for each and the pending list |
 | tests/ | pytest suites, with their inputs in tests/cases and planted bugs in tests/faults |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the notes on design failures, the crossings and the pictures |

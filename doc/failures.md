@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in. Every figure is from schematic netlists. Block figures come from the testbench named beside them in benches/blocks, and whole-circuit figures from the bench of signoff/maltau.toml that is named, run with `signoff sim` or `signoff run`.
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures are from schematic netlists unless a note says that they come from the extracted layout of maltau_core. Block figures come from the testbench named beside them in benches/blocks, and whole-circuit figures from the bench of signoff/maltau.toml that is named, run with `signoff sim` or `signoff run`.
 
 ## Bias mirror has a zero-current state
 - Seen: in the first OTA pulse testbench the whole circuit stayed dead after the supply ramp. pbias sat at vdd, ncas at 0 V, and the ideal 5 uA source drove ibias to about 110 V.
@@ -67,7 +67,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Attempt 2: S3 and S4 without their PMOS (0.5 to 1 mV worse), with 0.7 um PMOS (about 0.5 mV better), and S1, S3 and S4 all NMOS only (about 1 mV worse).
 - Attempt 3: the PMOS halves of S1, S3 and S4 as wide as the NMOS (0.7 um), so that their gate overlap cancels the NMOS kick into vref. The nominal offsets fell by 0.5 to 2 mV, and the 16-sample run gave 17.7 mV at code 2, 15.1 mV at code 4 and 9.6 to 14.3 mV at the other codes. This change went in.
 - Second cause: the bench judged the wrong quantity. It read vint 1 ns before phi1 falls, which sits on the clock ripple, while maltau_gm and the membrane see the mean of vint over each period. With no mismatch at tt the strobe read 4.0 to 4.9 mV above 0.4 V at codes 11 to 14 where the period mean was 1.7 to 1.9 mV.
-- Fix: the offset is now the asymptote of the per-period means, with the strobed rest printed beside it. With 16 samples at tt every code meets its row, from 7.8 mV (code 11) to 12.5 mV (code 1) as |mean| + 3 sigma, with a sigma of 2.4 to 3.6 mV. The strobed figures of the same run are 3 to 5 mV higher (offset bench, `signoff sim` at tt with 16 samples, schematic without the estimated wire loads of the drawn core). The separate reset node for the bank was therefore not tried.
+- Fix: the offset is now the asymptote of the per-period means, with the strobed rest printed beside it. With 16 samples at tt every code meets its row, from 7.8 mV (code 11) to 12.5 mV (code 1) as |mean| + 3 sigma, with a sigma of 2.4 to 3.6 mV. The strobed figures of the same run are 3 to 5 mV higher (offset bench, `signoff sim` at tt with 16 samples, schematic without the estimated wire loads of the drawn core). The separate reset node for the bank was therefore not put into the schematic.
 
 ## Transconductor slow out of zero current
 - Seen: in the 100 MHz, code 15 train of main_typical the isyn averages of the first one or two periods after an event lie below the fitted equation, and before the first event isyn sits at 0 against a fitted baseline of about 20 nA (doc/train_tt.png).
@@ -82,3 +82,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Attempt 3: a replica of the input side biasing the folding gates, a single-ended output and half the degeneration, so that no mirror carries the signal. 20.6 nA, but 44 ns of settling at slow_cold, a start-up of about 1.5 us, and no rejection of disturbances on ncas. Not taken.
 - Went in: the mirror at 1.2/0.8 um (gm/ID 12 rather than 17) and the folding cascodes at 4.8/0.5 um, which load the sum and mirror nodes less. Sigma 261 nA (209 nA of the plain rest current), mean 132 nA, 5 of 16 samples cut off, settling 6.5, 5.8 and 6.6 ns at tt, slow_cold and fast_hot against 4.8, 6.5 and 6.5 ns before, so the slowest corner is unchanged (gm_match and gm_step, schematic). gm_dc at slow_cold keeps 62 mV on the tails, 0.52 % INL and 1.76 uA at vint = 0.9 V.
 - Not fixed. The 40 nA of the design review needs the reference current taken out of the signal path, a change of the block's topology. The rest current stands as the transconductor's offset in the README and in signoff/pending.
+
+## Bank top-plate stray in the first drawn core
+- Seen: the first drawn maltau_core kept the bank in the centre column of the array and routed both plates of every unit through two shielded channels to a row of switch cells below the array. Extraction gave 11.5 to 33 fF on each top plate (319 fF in all) and 17 to 46 fF on each bottom plate, against the 20 % of a unit (4 fF) that the bank's stray budget allows on a top plate. The nominal rest offset grew by about 1 mV a code, from 0.3 mV at code 1 to 17.4 mV at code 15 (offset bench at tt without mismatch, extracted core), and the 16-sample offset rows failed at codes 3 to 15 with up to 27.7 mV.
+- Cause: vref is kicked by the phi1 edges, and the top plate with its stray is reset to whatever vref holds when S3 opens. The error reaches syn in proportion to C_p/C_s and to the number of active units. Removing only the top-plate stray from the extracted netlist brought code 15 back to 5.5 mV, and removing only the bottom-plate stray changed nothing.
+- Attempt 1: 1 pF and 3 pF from vref to vss in the extracted netlist. Every code moved by -2.6 and -3.2 mV, and the slope stayed.
+- Attempt 2: a separate reset node for S1 and S3, fed from vref through 20 kOhm with 0.5 pF and through 5 kOhm with 2 pF. Every code moved by -7 and -4 mV, and the slope stayed.
+- Attempt 3, which went in: the bank became the centre row of the array, each unit directly over its own switch cell, with plate wires of about 6 um. That alone left about 2.7 fF on a top plate and still a slope of about 1.1 mV a code, which tests that removed single coupling capacitors from the netlist traced to about 0.2 fF from each top plate to the other bits' phase lines. A vdd shield under and beside every top-plate wire cut that coupling from 2.97 fF to 0.15 fF in all. Each top plate now carries 3.1 fF to other nets and each bottom plate 4.5 to 4.6 fF, and the nominal offsets are -1.0 to +2.7 mV at codes 1 to 15 (offset bench at tt without mismatch, extracted core). The swing rows read -0.05 and 1.71 % at tt (tau bench, extracted core).
