@@ -213,22 +213,21 @@ def finger_row(cell, kind, w, l, x0, y0, gates, columns, flip=False, implant=Tru
     return row
 
 
-def drop_columns(cell, row, net, y):
-    """Run the metal 1 of every column of one net to height y and land it on metal 2 there."""
-    xs = [x for x, name in zip(row.column_x, row.columns) if name == net]
+def drop(cell, positions, names, net, start, y):
+    """Run metal 1 from start to height y at every position of one net and land it on metal 2 there."""
+    xs = [x for x, name in zip(positions, names) if name == net]
     for x in xs:
-        vwire(cell, MET1, x, row.sd_middle, y, 0.26)
+        vwire(cell, MET1, x, start, y, 0.26)
         via1(cell, x, y)
     return xs
+
+
+def drop_columns(cell, row, net, y):
+    return drop(cell, row.column_x, row.columns, net, row.sd_middle, y)
 
 
 def drop_gates(cell, row, net, y):
-    """Run the metal 1 of every gate contact of one net to height y and land it on metal 2 there."""
-    xs = [x for x, name in zip(row.gate_x, row.gates) if name == net]
-    for x in xs:
-        vwire(cell, MET1, x, row.pad_inner, y, 0.26)
-        via1(cell, x, y)
-    return xs
+    return drop(cell, row.gate_x, row.gates, net, row.pad_inner, y)
 
 
 def track(cell, y, xs):
