@@ -19,7 +19,7 @@ maltau_core holds the OTA, C_int and the bank, and is drawn by a gdstk script. T
 
 ## Layout
 
-maltau_core is 161.1 um by 140.3 um. The 255 MIM units of 20 fF form one array of 15 rows by 17 columns, with a ring of dummies around it. The bank is the centre row, its bits placed 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 from left to right, so each bit and the 160 units of C_int have their centroid at the array centre. Every bank unit sits directly over its own switch cell, and each top-plate wire has a vdd shield against the phase lines, which leaves 3.1 fF of stray on a top plate. syn enters the switch row at its left end and the phase lines leave at its right end, so no syn wire crosses a phase line or a bottom-plate wire. The OTA sits to the left, with its input pair drawn common centroid with dummy fingers and its sinks and mirror interdigitated. The OTA output reaches the array through 2.5 um of 1 um metal 1 under the resistor marker, which extracts as res_generic_m1 and is where the loop bench breaks the loop.
+maltau_core is 161.1 um by 140.3 um. The 255 MIM units of 20 fF form one array of 15 rows by 17 columns, with a ring of dummies around it. The bank is the centre row, its bits placed 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 from left to right, so each bit and the 160 units of C_int have their centroid at the array centre. Every bank unit sits directly over its own switch cell, and each top-plate wire has a vdd shield against the phase lines, which leaves 3.1 fF of stray on a top plate and 4.5 fF on a bottom plate in the Magic extraction. syn enters the switch row at its left end and the phase lines leave at its right end, so no syn wire crosses a phase line or a bottom-plate wire between the cells. Inside each switch cell the syn track on metal 2 does cross the two metal 1 columns of the bottom node, which couples 0.08 fF a unit to syn, within the 0.1 fF of the tau budget. The OTA sits to the left, with its input pair drawn common centroid with dummy fingers and its sinks and mirror interdigitated. The OTA output reaches the array through 2.5 um of 1 um metal 1 under the resistor marker, which extracts as res_generic_m1 and is where the loop bench breaks the loop.
 
 layout/maltau_core.py places the cells and wires the array, layout/ota.py draws every MOS, the OTA and the bank switch cell, and layout/layers.py holds the GDS layers. `make layout` writes build/gds/maltau_core.gds and redraws doc/maltau_core.png from it (python/maltau/plot.py).
 
