@@ -127,7 +127,7 @@ netlists.
      - serious
      - ``make test`` runs them side by side with five and three cores, and the corner fault is
        aimed at the loop bench.
-     - wall time of ``.ci/run`` in a clean clone (28.5 minutes on 8 cores)
+     - wall time of ``.ci/run`` in a clean clone (24 to 29 minutes on 8 cores)
    * - R14
      - The rest current of isyn spans 0.1 nA to 0.52 uA over 16 samples, so small events are
        lost in some samples and the membrane carries up to a quarter of full scale in others.

@@ -79,21 +79,22 @@ The shortest testbench of each block also ran at five crossings of the specifica
 
 ## Run time
 
-Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time (164 CPU minutes in all on 8 cores):
+Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time (132 CPU minutes in all on 8 cores):
 
 | Bench | Configuration | Clock periods | Runs | Seconds a run |
 |---|---|---|---|---|
-| tau | both | 780 | 3 each | 483 to 618 |
-| sum | maltau | 356 in four transients | 3 | 203 to 212 |
-| loop | maltau | AC | 3, and 3 more for the planted fault | 12 to 23 |
-| offset | maltau | 336 | 16 | 230 to 281 |
+| tau | maltau | 780 | 3 | 418 to 433 |
+| tau | maltau_core | 780 | 3 | 413 to 445 |
+| sum | maltau | 356 in four transients | 3 | 194 to 209 |
+| loop | maltau | AC | 3, and 3 more for the planted fault | 10 to 20 |
+| offset | maltau | 336 | 16 | 165 to 227 |
 | power | maltau | 80 | 1 | 54 |
-| startup | maltau | 300 | 3 | 165 to 188 |
-| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 574 |
-| train | maltau | 300 | 3 | 191 to 208 |
-| noise | maltau | AC | 3 | 8 to 11 |
+| startup | maltau | 300 | 3 | 130 to 141 |
+| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 556 |
+| train | maltau | 300 | 3 | 165 to 180 |
+| noise | maltau | AC | 3 | 5 to 10 |
 
-DRC, LVS and extraction of the core take under 20 s, and the layout fault a few seconds more. signoff/maltau.toml took 1649 s on six cores and signoff/maltau_core.toml 1112 s on two, and `.ci/run` took 28.5 minutes of wall time, tool installs included.
+DRC, LVS and extraction of the core take under 20 s, and the layout fault a few seconds more. The spec check of signoff/maltau.toml took 1384 s on six cores and that of signoff/maltau_core.toml 857 s on two, and `.ci/run` took 24.1 minutes of wall time (28.5 minutes in an earlier run of the same circuits), tool installs included.
 
 ## Use
 
