@@ -46,7 +46,7 @@ layout/maltau_core.py places the cells and wires the array, layout/ota.py draws 
 
 ## Results
 
-The figures below come from the `.ci/run` of this commit in a fresh clone (`make test`, so `signoff run` of both configurations side by side). In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. No figure comes from the model, which is not built yet. signoff/maltau_core.toml ends in SIGNOFF PASS and signoff/maltau.toml in SIGNOFF OPEN, with the model row and the project's own open items in signoff/pending.
+The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. No figure comes from the model, which is not built yet. signoff/maltau_core.toml ends in SIGNOFF PASS and signoff/maltau.toml in SIGNOFF OPEN, with the model row and the project's own open items in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
