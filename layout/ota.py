@@ -647,18 +647,11 @@ def ota_cell(name="maltau_ota_mos"):
     for row in (casa, sinks, casb):
         for net in sorted(set(row.columns) - {"vss"}):
             land("c2", net, drop_columns(cell, row, net, c2[net]))
-    for net, y in c3.items():
-        land("c3", net, drop_columns(cell, pair, net, y))
-    for net, y in c4.items():
-        land("c4", net, drop_gates(cell, pair, net, y))
-    for net, y in c5.items():
-        land("c5", net, drop_columns(cell, tail1, net, y))
-    for net, y in c6a.items():
-        land("c6a", net, drop_gates(cell, tail1, net, y))
-    for net, y in c6b.items():
-        land("c6b", net, drop_gates(cell, tail2, net, y))
-    for net, y in c7.items():
-        land("c7", net, drop_columns(cell, tail2, net, y))
+    for channel, drop_row, row, tracks in (("c3", drop_columns, pair, c3), ("c4", drop_gates, pair, c4),
+                                           ("c5", drop_columns, tail1, c5), ("c6a", drop_gates, tail1, c6a),
+                                           ("c6b", drop_gates, tail2, c6b), ("c7", drop_columns, tail2, c7)):
+        for net, y in tracks.items():
+            land(channel, net, drop_row(cell, row, net, y))
     for row in (mca, mcb):
         land("c8", "pcas", drop_gates(cell, row, "pcas", c8["pcas"]))
     land("c8", "mg", drop_gates(cell, mirror, "mg", c8["mg"]))
