@@ -68,16 +68,14 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, corner, workdir, mismatch=False, seed=1, timeout=1800):
-    """Run one deck at one corner in its own folder and return its standard output."""
+def simulate(deck_text, workdir, init=(), timeout=1800):
+    """Run a whole deck in its own folder and return its standard output."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    title, _, body = deck_text.partition("\n")
-    deck = workdir / "run.sp"
-    deck.write_text(title + "\n" + header(corner, mismatch, seed) + body)
+    (workdir / "run.sp").write_text(deck_text)
     (workdir / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n" + "".join(line + "\n" for line in init)
     )
     try:
         result = subprocess.run(
@@ -94,6 +92,12 @@ def run(deck_text, corner, workdir, mismatch=False, seed=1, timeout=1800):
     if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {workdir}: {errors[:1]}, see run.log")
     return result.stdout
+
+
+def run(deck_text, corner, workdir, mismatch=False, seed=1, timeout=1800):
+    """Run one deck at one corner in its own folder and return its standard output."""
+    title, _, body = deck_text.partition("\n")
+    return simulate(title + "\n" + header(corner, mismatch, seed) + body, workdir, timeout=timeout)
 
 
 def main(argv=None):

@@ -47,33 +47,44 @@ def nominal_tau(code, period):
     return UNIT_RATIO * period / code
 
 
-def tau_figures(folder):
-    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", PHASE, "v(en)"] + CODE_BITS
-    time, columns = waveform.read(folder / "tau.txt", names)
-    vdd = np.max(columns[PHASE])
-    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS)
+def decays(path, phase=PHASE):
+    """The decay after the last event of each code segment in a tau record.
+
+    Yields the code, the strobe times, vint and vref values of the decay, the period
+    and the end of the last event before it.
+    """
+    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", phase, "v(en)"] + CODE_BITS
+    time, columns = waveform.read(path, names)
+    vdd = np.max(columns[phase])
+    edges, sampled = fit.strobe(time, columns[phase], {name: columns[name] for name in
+                                                         ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS})
     period = float(np.median(np.diff(edges)))
     code = codes(sampled, vdd)
     _, event_ends = event_windows(time, columns["v(en)"])
-    figures = {}
     for value, first, last in segments(edges, code):
-        if value not in (1, 4, 15):
-            continue
         later = event_ends[(event_ends > edges[first]) & (event_ends < edges[last - 1])]
-        if len(later) == 0:
+        if value == 0 or len(later) == 0:
             continue
         keep = np.arange(first, last)
         # one strobe after the last event, so the fit starts near the top of the swing
         keep = keep[edges[keep] > later.max() + 5e-9]
-        tau, rest, amplitude = fit.decay(edges[keep], sampled["v(xh.vint)"][keep], period)
+        yield (value, edges[keep], sampled["v(xh.vint)"][keep], sampled["v(xh.xref.vref_ideal)"][keep],
+               period, later.max())
+
+
+def tau_figures(folder):
+    figures = {}
+    for value, times, values, reference, period, _ in decays(folder / "tau.txt"):
+        if value not in (1, 4, 15):
+            continue
+        tau, rest, amplitude = fit.decay(times, values, period)
         figures[f"tau_error_code{value}_pct"] = (tau / nominal_tau(value, period) - 1) * 100
-        figures[f"rest_code{value}_mv"] = (rest - np.mean(sampled["v(xh.xref.vref_ideal)"][keep])) * 1e3
+        figures[f"rest_code{value}_mv"] = (rest - np.mean(reference)) * 1e3
         if value in (1, 15):
             # the rest for the local figures comes from the tail alone, so a decay
             # that is not one exponential cannot shift it
-            values = sampled["v(xh.vint)"][keep]
             tail = values - rest < 0.15
-            _, tail_rest, _ = fit.decay(edges[keep][tail], values[tail], period)
+            _, tail_rest, _ = fit.decay(times[tail], values[tail], period)
             high = fit.local_tau(values, tail_rest, period, 0.4)
             low = fit.local_tau(values, tail_rest, period, 0.04)
             figures[f"swing_code{value}_pct"] = (high / low - 1) * 100
@@ -85,35 +96,55 @@ def tau_figures(folder):
     return figures
 
 
-def sum_figures(folder):
+def sum_record(folder):
+    """The strobed train minus base against the linear sum of shifted single events."""
     names = ["v(xh.vint)", PHASE, "v(en)"]
-    records = {}
+    parts = {}
     for part in ("base", "single", "train"):
         time, columns = waveform.read(folder / f"sum_{part}.txt", names)
         edges, sampled = strobes(time, columns, ["v(xh.vint)"])
         starts, _ = event_windows(time, columns["v(en)"])
-        records[part] = (edges, sampled["v(xh.vint)"], starts)
-    length = min(len(record[1]) for record in records.values())
-    base, single, train = (records[part][1][:length] for part in ("base", "single", "train"))
-    edges = records["train"][0][:length]
+        parts[part] = (edges, sampled["v(xh.vint)"], starts)
+    length = min(len(part[1]) for part in parts.values())
+    base, single, train = (parts[part][1][:length] for part in ("base", "single", "train"))
+    edges = parts["train"][0][:length]
     period = float(np.median(np.diff(edges)))
-    single_starts, train_starts = records["single"][2], records["train"][2]
+    single_starts, train_starts = parts["single"][2], parts["train"][2]
     if len(single_starts) != 1 or len(train_starts) < 2:
-        raise fit.FitError(f"expected one event and a train, found {len(single_starts)} and {len(train_starts)}")
+        raise fit.FitError(f"{folder}: expected one event and a train, "
+                           f"found {len(single_starts)} and {len(train_starts)}")
     one = single - base
     linear = np.zeros(length)
     for start in train_starts:
         shift = int(round((start - single_starts[0]) / period))
         if abs((start - single_starts[0]) / period - shift) > 0.05:
-            raise fit.FitError("train events are not on whole clock periods")
+            raise fit.FitError(f"{folder}: train events are not on whole clock periods")
         linear[shift:] += one[:length - shift]
-    measured = train - base
     after = edges > train_starts[0]
+    measured = train - base
     peak = np.max(linear[after])
+    error = measured - linear
+    worst_index = np.flatnonzero(after)[np.argmax(np.abs(error[after]))]
     return {
-        "sum_error_pct": np.max(np.abs(measured[after] - linear[after])) / peak * 100,
-        "sum_peak_mv": peak * 1e3,
-        "sum_events": len(train_starts),
+        "time": edges - train_starts[0],
+        "measured": measured,
+        "linear": linear,
+        "after": after,
+        "starts": train_starts - train_starts[0],
+        "peak": peak,
+        "error_pct": abs(error[worst_index]) / peak * 100,
+        "worst_error": error[worst_index],
+        "worst_time": edges[worst_index] - train_starts[0],
+        "period": period,
+    }
+
+
+def sum_figures(folder):
+    record = sum_record(folder)
+    return {
+        "sum_error_pct": record["error_pct"],
+        "sum_peak_mv": record["peak"] * 1e3,
+        "sum_events": len(record["starts"]),
     }
 
 
