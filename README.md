@@ -13,7 +13,9 @@ maltau is the excitatory synaptic input of an accelerated neuromorphic chip on S
   ibias (5 uA) ──► maltau_bias ──► nbias, ncas, pbias, pcas
 ```
 
-maltau_core holds the OTA, C_int and the bank, and is drawn by a gdstk script. The bias mirror, the clock generator and the transconductor stay schematics. The transconductor has an untrimmed offset, which is given below under Results.
+maltau_core holds the OTA, C_int and the bank, and is drawn by a gdstk script. The bias mirror, the clock generator and the transconductor stay schematics. The transconductor has an untrimmed offset, which is given below under Results. A continuous Verilog-A model of the whole cell, compiled with OpenVAF, serves chip-level simulation and the long sweeps.
+
+The datasheet (doc/datasheet.md) gives the ports, the electrical characteristics over the corners, the model and the results of the long sweeps.
 
 ![maltau_core](doc/maltau_core.png)
 
@@ -25,16 +27,7 @@ layout/maltau_core.py places the cells and wires the array, layout/ota.py draws 
 
 ## Ports
 
-| Port | Direction | Range and load |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, 0 to 85 C |
-| syn | current input | summing node held at vref; the synapse sinks 0.4 to 40 uA for 10 ns on a 1 pF column line |
-| vref | voltage input | 0.4 V from a 1 kOhm source, OTA input and bank reset level |
-| ibias | current input | 5 uA reference sunk into the bias mirror |
-| clk | input | 12.5 to 100 MHz, 45 to 55 % duty, 0.2 ns edges through 500 Ohm |
-| code_0 to code_3 | static input | leak code 1 to 15 at vdd levels, latched while phi1 is asserted |
-| vint | output | integrator voltage, linear from 0.4 to 0.9 V, functional to 1.0 V, 50 fF external at most |
-| isyn | current output | 0 to 2 uA into the membrane at 0.3 to 1.3 V, about 4 uS |
+The ports and their ranges are listed in the datasheet (doc/datasheet.md, Ports).
 
 ## Measurement
 
@@ -46,7 +39,7 @@ layout/maltau_core.py places the cells and wires the array, layout/ota.py draws 
 
 ## Results
 
-The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. No figure comes from the model, which is not built yet. signoff/maltau_core.toml ends in SIGNOFF PASS and signoff/maltau.toml in SIGNOFF OPEN, with the model row and the project's own open items in signoff/pending.
+The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. The model row compares the Verilog-A model, with its parameters from block runs of the extracted core and of maltau_gm at the same corner, against the transistor decays of the tau bench. signoff/maltau_core.toml ends in SIGNOFF PASS and signoff/maltau.toml in SIGNOFF OPEN, with the stretch noise row and the transconductor's matching in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -62,7 +55,7 @@ The figures below come from the last `.ci/run` in a fresh clone (`make test`, so
 | power (uW) | ≤ 800 | 667 | | | met |
 | main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 1.02 | | | met |
 | main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 0.78 | 0.48 | 1.87 | met |
-| model_tau (%) | ≤ 5 | | | | not built, pending |
+| model_tau, model against transistors at codes 1, 4 and 15 (%) | ≤ 5 | 1.18 | 1.20 | 1.82 | met |
 | noise, estimate from .noise (uV) | ≤ 200, stretch | 224 | 213 | 257 | missed, gates nothing |
 
 The rest offset of the integrator has a mean of -0.5 to +2.0 mV and a sigma of 2.9 to 3.9 mV over the 16 samples. The strobed rest, which gates nothing, reads 15.8 to 19.1 mV as \|mean\| + 3 sigma. The drawn core has 1488 fF of extracted wiring and an area of 22,597 um², and it passes DRC (KLayout deck and Magic's full rules) and LVS (318 devices, 29 ports).
@@ -76,6 +69,18 @@ The plot shows the two trains of the main_typical row at tt, with isyn averaged 
 The integrated noise is an estimate from `.noise` with the switches held in phi2, because ngspice has no periodic noise analysis. It is a stretch row and gates nothing.
 
 The shortest testbench of each block also ran at five crossings of the specification's ranges (doc/crossings.md). Every block works there, and the OTA misses its gain and stack-margin budgets at fast devices and 85 C by the same amounts as at fast_hot.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and the run must fail on the row named.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| bias_narrow_pbias_diode | the pbias diode of maltau_bias drawn 8 um wide instead of 12 um | phase_margin |
+| bank_bit_slip | the bit table of the drawn bank gives one unit of bit 1 to bit 0, so code 1 switches two units and C_s at code 1 doubles | tau_code1 (-49.9 % at tt with `signoff sim` on the patched extracted core) |
+| switch_well_floats | the well tap strap of the S2 PMOS left out of the drawn switch cell | LVS of maltau_core |
+
+tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the loop bench, which must then print no loop figure.
 
 ## Run time
 
@@ -101,15 +106,20 @@ DRC, LVS and extraction of the core take under 20 s, and the layout fault a few 
 | Command | What it does |
 |---|---|
 | `make` | draws the core, runs the typical spike trains through the whole circuit (`signoff sim`, bench train_tt at tt), prints the fitted tau and the equation error, and writes doc/train_tt.png (isyn against the equation) |
-| `make test` | what CI runs: the device tables, the layout, the Python tests, then `signoff run` of signoff/maltau.toml and signoff/maltau_core.toml side by side on six and two cores, then the pending list |
+| `make test` | what CI runs: the device tables, the layout, the model, the Python tests, then `signoff run` of signoff/maltau.toml and signoff/maltau_core.toml side by side on seven cores and one, then the pending list |
+| `make model` | compiles model/maltau.va with OpenVAF into build/model/maltau.osdi |
 | `make layout` | build/gds/maltau_core.gds and doc/maltau_core.png |
 | `make tables` | gm/ID, switch and delay tables of the kit's unit devices at every corner, into build/tables |
 | `make blocks` | every block testbench in benches/blocks at every corner |
 | `make crossings` | the shortest testbench of each block at the crossings of the ranges (doc/crossings.md), outside CI |
+| `make plots RUN=FOLDER` | the decay, sum and offset plots of the datasheet from the records of a `signoff run` (default build/signoff/maltau/spec) |
+| `make sweep-tau` | tau at every code at 12.5, 25, 50 and 100 MHz on the model at each corner, with the tau bench's transistor points, into build/sweeps/tau and doc/tau_clock.png, outside CI |
+| `make sweep-overload` | eight maximum-weight events and the recovery on transistors at tt and slow_cold, outside CI |
+| `make sweep-startup` | start-up at code 1 on transistors at each corner, outside CI |
 
 To run one bench at one corner while designing, run `make layout` once (it also sets up build/venv, which the benches' post-processing runs in), then for example `signoff sim signoff/maltau.toml tau --corner tt`. Add `--schematic` to simulate maltau_core from its netlists rather than its layout, and `--out FOLDER` to run two benches at once.
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The Python parts need numpy, matplotlib, pytest and gdstk, which `make` installs into build/venv from requirements.txt.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, OpenVAF, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. The Python parts need numpy, matplotlib, pytest and gdstk, which `make` installs into build/venv from requirements.txt.
 
 ## Files
 
@@ -117,8 +127,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | spice/ | one hand-written subcircuit a block: maltau_bias, maltau_ota, maltau_bank, maltau_clkgen, maltau_gm, maltau_core and the top cell maltau; the three files of maltau_core carry no wire loads, because extraction supplies them |
 | layout/ | the gdstk script of maltau_core, with its device and cell code and its layer table |
-| benches/ | one ngspice deck a bench of the specification, the bench surroundings (maltau_fixture.spice) and the loop-gain script; benches/blocks holds the block testbenches |
-| python/maltau/ | device tables, the waveform reader, the tau fitter, the equation check, the worst-case picks, the bench post-processing, the crossings and the plots |
+| model/ | the Verilog-A model (maltau.va) and the subcircuit that puts it on the top cell's pins (maltau.spice) |
+| benches/ | one ngspice deck a bench of the specification, the bench surroundings (maltau_fixture.spice) and the loop-gain script; benches/blocks holds the block testbenches, benches/model the core run for the model's parameters, and benches/sweeps the decks and configuration of the long sweeps |
+| python/maltau/ | device tables, the waveform reader, the tau fitter, the equation check, the worst-case picks, the bench post-processing, the model bench and its parameter extraction, the overload figures, the crossings and the plots |
 | signoff/ | the two configurations, the specification's limits for each and the pending list |
 | tests/ | pytest suites, with their inputs in tests/cases and planted bugs in tests/faults |
-| doc/ | the design review table, the notes on design failures, the crossings and the pictures |
+| doc/ | the datasheet, the design review table, the notes on design failures, the crossings and the pictures |
