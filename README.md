@@ -39,7 +39,7 @@ The ports and their ranges are listed in the datasheet (doc/datasheet.md, Ports)
 
 ## Results
 
-The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. The model row compares the Verilog-A model, with its parameters from block runs of the extracted core and of maltau_gm at the same corner, against the transistor decays of the tau bench. signoff/maltau_core.toml ends in SIGNOFF PASS and signoff/maltau.toml in SIGNOFF OPEN, with the stretch noise row and the transconductor's matching in signoff/pending.
+The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. The model row compares the Verilog-A model, with its parameters from block runs of the extracted core and of maltau_gm at the same corner, against the transistor decays of the tau bench. Both configurations end in SIGNOFF PASS. The stretch noise row is printed as missed and gates nothing, and it stands in signoff/pending with the transconductor's matching, which no row of the specification judges.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -84,22 +84,23 @@ tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the 
 
 ## Run time
 
-Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time (132 CPU minutes in all on 8 cores):
+Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time (169 CPU minutes in all on 8 cores):
 
 | Bench | Configuration | Clock periods | Runs | Seconds a run |
 |---|---|---|---|---|
-| tau | maltau | 780 | 3 | 418 to 433 |
-| tau | maltau_core | 780 | 3 | 413 to 445 |
-| sum | maltau | 356 in four transients | 3 | 194 to 209 |
-| loop | maltau | AC | 3, and 3 more for the planted fault | 10 to 20 |
-| offset | maltau | 336 | 16 | 165 to 227 |
-| power | maltau | 80 | 1 | 54 |
-| startup | maltau | 300 | 3 | 130 to 141 |
-| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 556 |
-| train | maltau | 300 | 3 | 165 to 180 |
-| noise | maltau | AC | 3 | 5 to 10 |
+| tau | maltau | 780 | 3, and 3 more for the bank fault | 340 to 396 |
+| tau | maltau_core | 780 | 3 | 338 to 758 |
+| model | maltau | 300 for the core, 780 for the transistor decays, and the model | 3 | 475 to 530 |
+| sum | maltau | 356 in four transients | 3 | 161 to 167 |
+| loop | maltau | AC | 3, and 3 more for the bias fault | 9 to 21 |
+| offset | maltau | 336 | 16 | 153 to 174 |
+| power | maltau | 80 | 1 | 41 |
+| startup | maltau | 300 | 3 | 117 to 123 |
+| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 457 |
+| train | maltau | 300 | 3 | 142 to 158 |
+| noise | maltau | AC | 3 | 4 to 7 |
 
-DRC, LVS and extraction of the core take under 20 s, and the layout fault a few seconds more. The spec check of signoff/maltau.toml took 1384 s on six cores and that of signoff/maltau_core.toml 857 s on two, and `.ci/run` took 24.1 minutes of wall time (28.5 minutes in an earlier run of the same circuits), tool installs included.
+DRC, LVS and extraction of the core take under 20 s, and the layout fault a few seconds more. The spec check of signoff/maltau.toml took 1227 s on seven cores and its two circuit faults 400 s more, that of signoff/maltau_core.toml took 1103 s on one, and `.ci/run` took 27.6 minutes of wall time, tool installs included.
 
 ## Use
 

@@ -182,7 +182,7 @@ The sum plot shows the five maximum-weight events of the sum bench at tt, 1.62 V
 
 The decay plot shows the strobed vint of the tau bench at tt at codes 1, 4 and 15 against C_int/(f C_s) and against the per-cycle law. The fitted tau is 1.597, 0.403 and 0.111 us, within 0.52 % of the per-cycle law at every code.
 
-The decay, sum and offset plots were drawn by `make plots` (python/maltau/plot.py) from the records of the CI run of the extracted core before the model was added, whose figures are the same as those above. The layout plot is drawn by `make layout`, and tau_clock.png by `make sweep-tau` from the model.
+The decay, sum and offset plots were drawn by `make plots` (python/maltau/plot.py) from the records of the same CI run, with the extracted core. The layout plot is drawn by `make layout`, and tau_clock.png by `make sweep-tau` from the model.
 
 ## Known limits
 
