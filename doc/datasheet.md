@@ -39,7 +39,7 @@ Minimum and maximum are taken over the three corners of the specification (tt at
 - CI is the last `.ci/run` in a fresh clone, with maltau_core as its Magic extraction and the other blocks as schematics (extracted core);
 - model bench is the model bench of the same run, whose block runs also use the extracted core;
 - blocks are the block testbenches in benches/blocks, on schematics;
-- sweeps are the make targets of the last section, run with `signoff sim` on the same netlists as CI.
+- sweeps are the make targets of the Sweeps section below, run with `signoff sim` on the same netlists as CI.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -138,13 +138,13 @@ These make targets run outside CI, and their results are recorded here, failures
 | slow_cold | 12.64 | 0.1099 | -1.23 to +3.07 % |
 | fast_hot | 12.58 | 0.1095 | -1.69 to +2.62 % |
 
-The spread against the nominal law comes from the per-cycle law at high codes and from the extracted ratio C_int/C_s of a unit, which is 1.6 to 2.1 % below 160. The transistor points at codes 1, 4 and 15 lie within 1.83 % of the model (fast_hot, code 15). Only 100 MHz was run on transistors here. At 12.5 MHz the one transistor figure is the code 1 train of main_typical, which fits the equation within 1.02 % of peak.
+The spread against the nominal law comes from the per-cycle law at high codes and from the extracted ratio C_int/C_s of a unit, which is 1.6 to 2.1 % below 160. The transistor points at codes 1, 4 and 15 lie within 1.82 % of the model (fast_hot, code 15). Only 100 MHz was run on transistors here. At 12.5 MHz the one transistor figure is the code 1 train of main_typical, which fits the equation within 1.02 % of peak.
 
 ![tau against code and clock](tau_clock.png)
 
 ### Overload
 
-`make sweep-overload` drives eight 40 uA events of 10 ns, 11 ns apart, at code 4 and 100 MHz, about 2.9 pC or twice the charge of the linear swing, after one reference event that gives the gain and tau before the overload. On transistors with the extracted core:
+`make sweep-overload` drives eight 40 uA events of 10 ns, 11 ns apart, at code 4 and 100 MHz, about 2.9 pC or 1.8 times the charge of the 0.5 V linear swing, after one reference event that gives the gain and tau before the overload. On transistors with the extracted core:
 
 | Figure | tt | slow_cold |
 |---|---|---|
@@ -186,11 +186,11 @@ The decay, sum and offset plots were drawn by `make plots` (python/maltau/plot.p
 
 ## Known limits
 
-- The noise estimate misses the stretch limit of 200 uV at every corner, by 7 to 29 %.
+- The noise estimate misses the stretch limit of 200 uV at every corner, by 6 to 29 %.
 - The transconductor's rest current has a sigma of 261 nA against the 40 nA of the design review, and cuts the output off at rest in about a third of the samples. This is the first target of the trim, and a fix needs a new topology.
 - G_m follows res_high_po and spreads from 3.27 to 4.85 uS over the corners and crossings, so a full-scale vint of 0.9 V gives up to 2.44 uA against the 2 uA of the port table. The equation check fits the gain, so no row sees it.
 - From zero current the transconductor takes 14 to 18 ns to settle to 1 %, so the first period after an event at rest lies below the equation.
-- syn dips 70 to 100 mV below vref under a 40 uA event, which the OTA's input pair needs to steer the current. The step of vint still holds the charge within 0.2 %.
+- syn dips 70 to 75 mV below vref under one 40 uA event and 86 to 99 mV under the overload burst, which the OTA's input pair needs to steer the current. The step of vint still holds the charge within 0.2 %.
 - Start-up at code 1 takes 4.3 to 4.7 us, against 2 us for the startup row at code 15.
 - tau at code 15 is 4 to 4.5 % longer than C_int/(f C_s), mostly the per-cycle law, within the 12 % of the specification.
 - The rest offset is untrimmed, and the offset trim and an inhibitory channel are later work.
