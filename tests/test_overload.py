@@ -2,10 +2,9 @@ import numpy as np
 import pytest
 
 from maltau import fit, overload, waveform
+from records import PERIOD, VDD, phase_wave, write
 
-PERIOD = 10e-9
 STEP = 0.1e-9
-VDD = 1.8
 REST = 0.405
 CODE = 4
 NOMINAL_TAU = 160 * PERIOD / CODE
@@ -13,18 +12,6 @@ CURRENT = 37e-6
 KICK = 15e-3
 REFERENCE_START = 300.3e-9
 TRAIN_START = 1800.3e-9
-
-
-def phase_wave(time):
-    """phi1 high in the first half of each period, with 0.2 ns edges."""
-    phase = np.mod(time, PERIOD)
-    return VDD * np.clip(np.minimum(phase / 0.2e-9, (PERIOD / 2 - phase) / 0.2e-9), 0, 1)
-
-
-def write(path, time, columns):
-    names = ["time"] + list(columns)
-    data = np.column_stack([time] + [columns[name] for name in columns])
-    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
 
 
 def overload_record(c_int=3.5e-12, tau_reference=1.03, tau_after=0.96, loss=0.0,

@@ -5,26 +5,13 @@ import numpy as np
 import pytest
 
 from maltau import fit, plot, post, waveform
+from records import PERIOD, VDD, phase_wave, write
 
 CASES = Path(__file__).parent / "cases"
-PERIOD = 10e-9
 STEP = 0.5e-9
-VDD = 1.8
 
 
 # RECORDS
-
-def phase_wave(time):
-    """phi1 high in the first half of each period, with 0.2 ns edges."""
-    phase = np.mod(time, PERIOD)
-    return VDD * np.clip(np.minimum(phase / 0.2e-9, (PERIOD / 2 - phase) / 0.2e-9), 0, 1)
-
-
-def write(path, time, columns):
-    names = ["time"] + list(columns)
-    data = np.column_stack([time] + [columns[name] for name in columns])
-    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
-
 
 def held(levels):
     """Time axis and a waveform that takes levels[n] at the start of phi2 of period n."""

@@ -20,7 +20,6 @@ ROOT = kit.ROOT
 OSDI = ROOT / "build" / "model" / "maltau.osdi"
 CODES = (1, 4, 15)
 BANK_CODE = 15  # code of the charge-per-cycle run
-UNIT_RATIO = post.UNIT_RATIO
 
 
 class ModelError(ValueError):
@@ -96,7 +95,7 @@ def core_parameters(time, columns, window=30):
     driven = np.flatnonzero((opens > step_start + period) & (opens < step_end))
     if len(resting) < window or len(driven) < window:
         raise ModelError("too few cycles at rest or under the DC current")
-    ratio = UNIT_RATIO / (UNIT_RATIO + BANK_CODE)
+    ratio = post.UNIT_RATIO / (post.UNIT_RATIO + BANK_CODE)
     rest_across = fit.asymptote(across[resting], ratio)
     _, driven_across, _ = fit.decay(opens[driven], across[driven], period)
     inside = (time > step_start + period) & (time < step_end)
@@ -145,10 +144,10 @@ def worst_difference(model, transistors):
     return abs(differences[code]), code
 
 
-def decay_taus(path, phase=post.PHASE, only=None):
+def decay_taus(path, only=None):
     """Fitted tau of the decay at each code of a tau record (only: that code alone)."""
     taus = {}
-    for code, times, values, _, period, _ in post.decays(path, phase):
+    for code, times, values, _, period, _ in post.decays(path):
         if code in CODES and (only is None or code == only):
             taus[code] = fit.decay(times, values, period)[0]
     wanted = [only] if only is not None else list(CODES)
@@ -235,7 +234,7 @@ def sweep(folder, header, netlist, corner):
         clock = clock_mhz * 1e6
         worst = 0.0
         for code in range(1, 16):
-            nominal = nominal_tau(code, 1 / clock)
+            nominal = post.nominal_tau(code, 1 / clock)
             run = folder / f"model_{clock_mhz:g}mhz_code{code}"
             simulate_model(ROOT / "benches/sweeps/tau_model.sp",
                            dict(values, maltau_clock=clock, maltau_code=code,
@@ -247,10 +246,6 @@ def sweep(folder, header, netlist, corner):
         figures[f"tau_against_nominal_{clock_mhz:g}mhz_max_pct".replace(".", "p")] = worst
     (folder / "tau_model.csv").write_text("\n".join(lines) + "\n")
     return figures
-
-
-def nominal_tau(code, period):
-    return post.nominal_tau(code, period)
 
 
 def table(sweeps, run, out):
@@ -267,7 +262,7 @@ def table(sweeps, run, out):
         lines += text[1:]
         record = Path(run) / "tau" / corner / "tau.txt"
         for code, tau in sorted(decay_taus(record).items()):
-            lines.append(f"transistor,{corner},100,{code},{tau * 1e6:.6g},{nominal_tau(code, 1e-8) * 1e6:.6g}")
+            lines.append(f"transistor,{corner},100,{code},{tau * 1e6:.6g},{post.nominal_tau(code, 1e-8) * 1e6:.6g}")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
 
@@ -294,8 +289,7 @@ def main(argv=None):
     except (kit.SimulationError, ModelError, fit.FitError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

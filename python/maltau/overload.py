@@ -198,18 +198,7 @@ def figures(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    name = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not name or not Path(name).is_dir():
-        print(f"error: no run folder {name!r}", file=sys.stderr)
-        return 1
-    try:
-        values = figures(name)
-    except (waveform.WaveformError, fit.FitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for key, value in values.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return post.report(figures, argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
 
 
 if __name__ == "__main__":

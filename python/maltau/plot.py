@@ -19,14 +19,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
-from maltau import fit, post, waveform  # noqa: E402
+from maltau import fit, post  # noqa: E402
+from maltau.model import CLOCKS_MHZ, TABLE_HEADER  # noqa: E402
 
 SMALL = (6.4, 3.5)
 DPI = 90
 CODE_COLOURS = {15: "#1f77b4", 4: "#2ca02c", 1: "#d62728"}
 CORNER_MARKERS = ["o", "v", "^", "s", "D"]
 OFFSET_LIMIT_MV = 15
-CLOCKS_MHZ = [12.5, 25.0, 50.0, 100.0]
 CLOCK_COLOURS = {12.5: "#9467bd", 25.0: "#2ca02c", 50.0: "#ff7f0e", 100.0: "#1f77b4"}
 
 
@@ -234,7 +234,7 @@ def offsets(folder, out):
 
 # TAU AGAINST CLOCK
 
-TAU_CLOCK_HEADER = ["source", "corner", "clock_mhz", "code", "tau_us", "nominal_us"]
+TAU_CLOCK_HEADER = TABLE_HEADER.split(",")
 
 
 def read_tau_clock(path):

@@ -47,17 +47,16 @@ def nominal_tau(code, period):
     return UNIT_RATIO * period / code
 
 
-def decays(path, phase=PHASE):
+def decays(path):
     """The decay after the last event of each code segment in a tau record.
 
     Yields the code, the strobe times, vint and vref values of the decay, the period
     and the end of the last event before it.
     """
-    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", phase, "v(en)"] + CODE_BITS
+    names = ["v(xh.vint)", "v(xh.xref.vref_ideal)", PHASE, "v(en)"] + CODE_BITS
     time, columns = waveform.read(path, names)
-    vdd = np.max(columns[phase])
-    edges, sampled = fit.strobe(time, columns[phase], {name: columns[name] for name in
-                                                         ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS})
+    vdd = np.max(columns[PHASE])
+    edges, sampled = strobes(time, columns, ["v(xh.vint)", "v(xh.xref.vref_ideal)"] + CODE_BITS)
     period = float(np.median(np.diff(edges)))
     code = codes(sampled, vdd)
     _, event_ends = event_windows(time, columns["v(en)"])
@@ -258,18 +257,25 @@ def main(argv=None):
     if not argv or argv[0] not in BENCHES:
         print(f"usage: python3 -m maltau.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
-    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    return report(BENCHES[argv[0]], argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def report(figures_of, name):
+    """Print the figures of one run folder; 1 and no figure on a missing folder or a bad record."""
     if not name or not Path(name).is_dir():
         print(f"error: no run folder {name!r}", file=sys.stderr)
         return 1
-    folder = Path(name)
     try:
-        figures = BENCHES[argv[0]](folder)
+        figures = figures_of(Path(name))
     except (waveform.WaveformError, fit.FitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
