@@ -3,7 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/maltau.toml
 CORE_CONFIG := signoff/maltau_core.toml
-MAIN_JOBS ?= 7
+CORES := $(shell nproc)
+MAIN_JOBS ?= $(shell test $(CORES) -gt 2 && echo $$(($(CORES) - 1)) || echo $(CORES))
 CORE_JOBS ?= 1
 SWEEPS := benches/sweeps/sweeps.toml
 SWEEP_JOBS ?= 6
@@ -12,7 +13,7 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: main venv tables blocks crossings layout model plots sweep-tau sweep-overload sweep-startup test clean
+.PHONY: main venv tables blocks crossings leak layout model plots sweep-tau sweep-overload sweep-startup test clean
 
 # typical spike trains through the whole circuit, with a plot of isyn against the equation
 main: venv layout
@@ -39,6 +40,11 @@ blocks: venv
 # shortest testbench of each block at the crossings of the ranges, outside CI
 crossings: venv
 	$(PY) -m maltau.crossings
+
+# rest shift of vint against DC current into syn, with a column of off synapses at fast_hot, outside CI
+leak: venv
+	$(PY) -m maltau.kit benches/blocks/syn_leak.sp --corner fast_hot --work build/blocks/syn_leak/fast_hot
+	$(PY) -m maltau.leak build/blocks/syn_leak/fast_hot
 
 model: build/model/maltau.osdi
 

@@ -8,6 +8,9 @@ maltau offset: rest of vint at codes 15 down to 1, 100 MHz
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice
 
+* The sparse solver, for speed. Its figures matched the default solver's at tt.
+.options klu
+
 vsupply vdd 0 pwl(0 0 200n {vdd})
 xh vdd clock bit0 bit1 bit2 bit3 en ievent harness
 vclock clock 0 pulse(0 {vdd} 200n 0.2n 0.2n 4.8n 10n)

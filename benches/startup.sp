@@ -8,6 +8,9 @@ maltau startup: supply ramp in 1 us with the clock running, code 15, 100 MHz
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice
 
+* The sparse solver, for speed. Its figures matched the default solver's at tt.
+.options klu
+
 vsupply vdd 0 pwl(0 0 1u {vdd})
 xh vdd clock bit0 bit1 bit2 bit3 en ievent harness
 

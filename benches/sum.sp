@@ -8,6 +8,9 @@ maltau sum: events on whole clock periods against the linear sum of one, code 1,
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice
 
+* The sparse solver, for speed. Its figures matched the default solver's at tt.
+.options klu
+
 .param events=1 amplitude=40
 
 vsupply vdd 0 pwl(0 0 200n {vdd})

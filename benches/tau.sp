@@ -8,6 +8,9 @@ maltau tau: decays at codes 15, 4 and 1 at 100 MHz
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice
 
+* The sparse solver, for speed. Its figures matched the default solver's at tt.
+.options klu
+
 vsupply vdd 0 pwl(0 0 200n {vdd})
 xh vdd clock bit0 bit1 bit2 bit3 en ievent harness
 

@@ -8,6 +8,9 @@ maltau train: spike train at 100 MHz code 4 against the equation
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice
 
+* The sparse solver, for speed. Its figures matched the default solver's at tt.
+.options klu
+
 vsupply vdd 0 pwl(0 0 200n {vdd})
 xh vdd clock bit0 bit1 bit2 bit3 en ievent harness
 

@@ -8,6 +8,9 @@ maltau train_tt: spike trains at 12.5 MHz code 1 and 100 MHz code 15 against the
 .include spice/maltau.spice
 .include benches/maltau_fixture.spice
 
+* The sparse solver, for speed. Its figures matched the default solver's at tt.
+.options klu
+
 .param slow=1
 
 vsupply vdd 0 pwl(0 0 200n {vdd})

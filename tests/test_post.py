@@ -92,6 +92,30 @@ def test_tau_figures_refuse_a_record_without_code_4(tmp_path):
         post.tau_figures(tmp_path)
 
 
+def test_swing_figures_take_codes_1_and_15_alone(tmp_path):
+    schedule = [
+        (15, 0, 0.8e-6, [0.2e-6], 0.45),
+        (1, 0.8e-6, 5.0e-6, [0.9e-6], 0.45),
+    ]
+    time, columns = decay_record(schedule, {15: 1.0, 1: 1.0}, slow_above=(0.25, 0.95))
+    write(tmp_path / "tau.txt", time, columns)
+    figures = post.swing_figures(tmp_path)
+    assert figures["swing_code1_pct"] == pytest.approx(-5, abs=0.5)
+    assert figures["swing_code15_pct"] == pytest.approx(-5, abs=0.5)
+    assert "tau_error_code4_pct" not in figures
+
+
+def test_swing_figures_refuse_a_record_without_code_15(tmp_path):
+    schedule = [
+        (4, 0, 0.8e-6, [0.2e-6], 0.22),
+        (1, 0.8e-6, 5.0e-6, [0.9e-6], 0.45),
+    ]
+    time, columns = decay_record(schedule, {4: 1.0, 1: 1.0})
+    write(tmp_path / "tau.txt", time, columns)
+    with pytest.raises(post.fit.FitError, match="code15"):
+        post.swing_figures(tmp_path)
+
+
 def test_main_prints_no_figure_for_a_missing_record(tmp_path, capsys):
     assert post.main(["tau", str(tmp_path)]) == 1
     captured = capsys.readouterr()

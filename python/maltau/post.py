@@ -71,10 +71,10 @@ def decays(path):
                period, later.max())
 
 
-def tau_figures(folder):
+def tau_figures(folder, wanted=(1, 4, 15)):
     figures = {}
     for value, times, values, reference, period, _ in decays(folder / "tau.txt"):
-        if value not in (1, 4, 15):
+        if value not in wanted:
             continue
         tau, rest, amplitude = fit.decay(times, values, period)
         figures[f"tau_error_code{value}_pct"] = (tau / nominal_tau(value, period) - 1) * 100
@@ -87,8 +87,8 @@ def tau_figures(folder):
             high = fit.local_tau(values, tail_rest, period, 0.4)
             low = fit.local_tau(values, tail_rest, period, 0.04)
             figures[f"swing_code{value}_pct"] = (high / low - 1) * 100
-    expected = ["tau_error_code1_pct", "tau_error_code4_pct", "tau_error_code15_pct",
-                "swing_code1_pct", "swing_code15_pct"]
+    expected = [f"tau_error_code{value}_pct" for value in wanted]
+    expected += [f"swing_code{value}_pct" for value in (1, 15) if value in wanted]
     missing = [name for name in expected if name not in figures]
     if missing:
         raise fit.FitError(f"no decay found for {', '.join(missing)}")
@@ -242,8 +242,14 @@ def train_figures(folder):
     return {"error_pct": error, "tau_ratio": ratio}
 
 
+def swing_figures(folder):
+    """The decays at codes 1 and 15 alone, as the drawn core's configuration runs them."""
+    return tau_figures(folder, (1, 15))
+
+
 BENCHES = {
     "tau": tau_figures,
+    "swing": swing_figures,
     "sum": sum_figures,
     "offset": offset_figures,
     "startup": startup_figures,
