@@ -10,10 +10,14 @@ module maltau_model(vdd, vss, syn, vref, vint, isyn);
     parameter integer code = 15 from [1:15];
 
     // INTEGRATOR AND BANK
+    // C_s of each bit is its charge per cycle over vint - syn
     parameter real c_int = 3.2e-12 from (0:inf);
-    parameter real c_unit = 20e-15 from (0:inf);    // charge per cycle over vint - syn, per unit
-    parameter real gain = 530 from (1:inf);         // OTA at vint = 0.4 V, tt
-    parameter real gm_ota = 650e-6 from (0:inf);    // input pair, tt
+    parameter real c_s1 = 20e-15 from (0:inf);
+    parameter real c_s2 = 40e-15 from (0:inf);
+    parameter real c_s4 = 80e-15 from (0:inf);
+    parameter real c_s8 = 160e-15 from (0:inf);
+    parameter real gain = 500 from (1:inf);         // OTA at DC, vint at rest
+    parameter real gm_ota = 600e-6 from (0:inf);
     parameter real offset = 0;                      // rest of vint above vref
 
     // TRANSCONDUCTOR
@@ -22,12 +26,12 @@ module maltau_model(vdd, vss, syn, vref, vint, isyn);
     parameter real i_knee = 5e-9 from (0:inf);      // rounding of the one-sided output
 
     // SUPPLY
-    parameter real i_supply = 370e-6 from [0:inf);  // power bench, tt, code 15
+    parameter real i_supply = 360e-6 from [0:inf);  // from vdd besides isyn
 
     real c_s, g_leak, target, drive, soft;
 
     analog begin
-        c_s = code * c_unit;
+        c_s = (code % 2) * c_s1 + ((code / 2) % 2) * c_s2 + ((code / 4) % 2) * c_s4 + ((code / 8) % 2) * c_s8;
 
         // The per-cycle ratio C_int/(C_int + C_s) becomes this conductance, so the
         // averaged decay keeps tau = T / ln(1 + C_s/C_int) rather than C_int/(f C_s).

@@ -19,7 +19,7 @@ from maltau import equation, fit, kit, post, waveform
 ROOT = kit.ROOT
 OSDI = ROOT / "build" / "model" / "maltau.osdi"
 CODES = (1, 4, 15)
-BANK_CODE = 15  # code of the charge-per-cycle run
+GM_DECK = ROOT / "benches" / "blocks" / "gm_dc.sp"
 
 
 class ModelError(ValueError):
@@ -52,80 +52,138 @@ def printed(text, name):
 
 # CORE BLOCK RUN
 
-CORE_COLUMNS = ["v(vint)", "v(syn)", "v(vref)", "v(phi1)", "v(phi2e_3)", "i(vmeter)"]
+BANK_CODES = (1, 2, 4, 8)  # one bit each, so C_s of a code is the sum over its bits
+CORE_COLUMNS = (["v(vint)", "v(syn)", "v(vref)", "v(phi1)"] + [f"v(phi2e_{bit})" for bit in range(4)]
+                + [f"v(code_{bit})" for bit in range(4)] + ["i(vmeter)"])
+STEP_CURRENT = 20e-6  # steps and events lie above this, the held currents below 10 uA
+HELD_CURRENT = (0.02e-6, 10e-6)
 
 
-def current_windows(time, current):
-    """Times of the DC step and of the event in the injected current.
+def code_segments(time, columns):
+    """Runs of one code in a record: (code, start, stop) from the code pins."""
+    vdd = np.max(columns["v(phi1)"])
+    bits = [(columns[f"v(code_{bit})"] > vdd / 2).astype(int) for bit in range(4)]
+    code = sum(bit << index for index, bit in enumerate(bits))
+    change = np.flatnonzero(np.diff(code)) + 1
+    bounds = np.concatenate([[0], change, [len(code) - 1]])
+    return [(int(code[a]), time[a], time[b]) for a, b in zip(bounds[:-1], bounds[1:])]
 
-    The DC part lies between 0.5 and 10 uA; the event is above 20 uA.
+
+def run_end(mask, first):
+    """Index of the last sample of the run of True in mask that starts at first."""
+    falls = np.flatnonzero(~mask[first:])
+    return first + falls[0] - 1 if len(falls) else len(mask) - 1
+
+
+def section_windows(time, current, start, stop, period):
+    """The step up and the held current after it in one code's section.
+
+    Returns (step start, step end, held start, held end). The step is the first
+    run above STEP_CURRENT; the held current is the first run within HELD_CURRENT
+    after it that lasts five periods or more, which skips the step's own edges.
     """
-    event = current > 20e-6
-    if not event.any():
-        raise ModelError("the injected current has no event")
-    event_times = time[event]
-    # the event's own edges pass through the DC range, so only time before it counts
-    steady = (current > 0.5e-6) & (current < 10e-6) & (time < event_times[0] - 1e-9)
-    if not steady.any():
-        raise ModelError("the injected current has no DC step before the event")
-    steady_times = time[steady]
-    return (steady_times[0], steady_times[-1]), (event_times[0], event_times[-1])
+    inside = (time >= start) & (time < stop)
+    above = inside & (current > STEP_CURRENT)
+    if not above.any():
+        raise ModelError(f"no charge step between {start * 1e9:.0f} and {stop * 1e9:.0f} ns")
+    first = np.flatnonzero(above)[0]
+    last = run_end(above, first) + 1
+    held = inside & (time > time[last]) & (current > HELD_CURRENT[0]) & (current < HELD_CURRENT[1])
+    index = last
+    while held[index:].any():
+        held_first = index + np.flatnonzero(held[index:])[0]
+        held_last = run_end(held, held_first)
+        if time[held_last] - time[held_first] >= 5 * period:
+            return time[first], time[last], time[held_first], time[held_last]
+        index = held_last + 1
+    raise ModelError(f"no held current after the step at {time[first] * 1e9:.0f} ns")
 
 
-def core_parameters(time, columns, window=30):
-    """C_int, the bank's C_s at the run's code and the rest offset from a core record.
+def mean_current(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return equation.running_integral(time[inside], current[inside])[-1] / (time[inside][-1] - time[inside][0])
 
-    C_s is the change of the bank's charge per cycle (I T) over the change of
-    vint - syn where the syn-side switch opens, between the rest and a DC
-    current; both are the asymptotes of their windows. The offset is the mean
-    of vint over the periods of the rest window, against vref. C_int is the
-    charge of one event over the step of vint, each side of the event fitted
-    by a polynomial of the strobes at the end of phi1 and taken at the event's
-    charge centre.
-    """
-    current = columns["i(vmeter)"]
-    (step_start, step_end), (event_start, event_end) = current_windows(time, current)
 
-    # CHARGE PER CYCLE
-    opens, sampled = fit.strobe(time, columns["v(phi2e_3)"],
-                                {"across": columns["v(vint)"] - columns["v(syn)"]}, lead=0.1e-9)
-    period = float(np.median(np.diff(opens)))
-    across = sampled["across"]
-    resting = np.flatnonzero(opens < step_start)[-window:]
-    driven = np.flatnonzero((opens > step_start + period) & (opens < step_end))
-    if len(resting) < window or len(driven) < window:
-        raise ModelError("too few cycles at rest or under the DC current")
-    ratio = post.UNIT_RATIO / (post.UNIT_RATIO + BANK_CODE)
-    rest_across = fit.asymptote(across[resting], ratio)
-    _, driven_across, _ = fit.decay(opens[driven], across[driven], period)
-    inside = (time > step_start + period) & (time < step_end)
-    step_current = float(np.mean(current[inside]))
-    if driven_across - rest_across <= 0:
-        raise ModelError("vint - syn did not rise under the DC current")
-    c_s = step_current * period / (driven_across - rest_across)
-
-    # REST OFFSET
-    means = equation.means_between(time, columns["v(vint)"], opens[resting])
-    reference = equation.means_between(time, columns["v(vref)"], opens[resting])
-    offset = float(np.mean(means) - np.mean(reference))
-
-    # C_INT
-    ends, values = fit.strobe(time, columns["v(phi1)"], {"vint": columns["v(vint)"]})
-    values = values["vint"]
-    before = (ends < event_start) & (ends > event_start - 15 * period)
-    after = (ends > event_end + 3 * period) & (ends < event_end + 20 * period)
-    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
+def event_capacitance(time, current, phase_ends, values, event, period, minimum=10):
+    """C_int from the charge of an event over the step of the strobes, at its charge centre."""
+    event_start, event_end, quiet_end = event
+    before = (phase_ends < event_start) & (phase_ends > event_start - 15 * period)
+    after = (phase_ends > event_end + 3 * period) & (phase_ends < min(event_end + 20 * period, quiet_end))
+    if np.count_nonzero(before) < minimum or np.count_nonzero(after) < minimum:
         raise ModelError("too few strobes around the event")
     inside = (time > event_start - 2e-9) & (time < event_end + 2e-9)
-    integral = equation.running_integral(time[inside], current[inside])
-    charge = integral[-1]
+    charge = equation.running_integral(time[inside], current[inside])[-1]
     centre = equation.running_integral(time[inside], time[inside] * current[inside])[-1] / charge
-    level_before = np.polyval(np.polyfit(ends[before] - centre, values[before], 1), 0)
-    level_after = np.polyval(np.polyfit(ends[after] - centre, values[after], 2), 0)
+    level_before = np.polyval(np.polyfit(phase_ends[before] - centre, values[before], 1), 0)
+    level_after = np.polyval(np.polyfit(phase_ends[after] - centre, values[after], 2), 0)
     if level_after - level_before <= 0:
         raise ModelError("vint did not step up at the event")
-    c_int = charge / (level_after - level_before)
-    return {"c_int": c_int, "c_s": c_s, "offset": offset, "period": period}
+    return charge / (level_after - level_before)
+
+
+def core_parameters(time, columns, minimum=10, passes=4):
+    """C_s at each one-bit code, C_int and the rest offset from a core record.
+
+    C_int is the charge of the one event that has quiet periods after it, over
+    the step of vint, each side fitted by a polynomial of the strobes at the end
+    of phi1 and taken at the event's charge centre. At each code C_s is the
+    charge per cycle of a held current (I T) over the rise of vint - syn, where
+    the syn-side switch opens, from the rest before the step to the level that
+    the current holds. Both levels are where their strobes settle with the
+    per-cycle ratio C_int/(C_int + C_s), which starts from the nominal unit and
+    is refined from the C_s found; a C_s that still moves after the last pass
+    means steps far from the circuit, and fails. The offset is the settled period mean of
+    vint against vref before each step, averaged over the codes.
+    """
+    current = columns["i(vmeter)"]
+    across = columns["v(vint)"] - columns["v(syn)"]
+    phase_ends, sampled = fit.strobe(time, columns["v(phi1)"], {"vint": columns["v(vint)"]})
+    period = float(np.median(np.diff(phase_ends)))
+
+    # SECTIONS
+    sections, event = {}, None
+    for code, start, stop in code_segments(time, columns):
+        if code not in BANK_CODES:
+            continue
+        if code in sections:
+            raise ModelError(f"code {code} has two sections")
+        step_start, step_end, held_start, held_end = section_windows(time, current, start, stop, period)
+        bit = BANK_CODES.index(code)
+        opens, strobed = fit.strobe(time, columns[f"v(phi2e_{bit})"], {"across": across}, lead=0.1e-9)
+        resting = (opens > start + 4 * period) & (opens < step_start)
+        driven = (opens > held_start + 3 * period) & (opens < held_end)
+        if np.count_nonzero(resting) < minimum or np.count_nonzero(driven) < minimum:
+            raise ModelError(f"too few cycles at rest or under the held current at code {code}")
+        held = mean_current(time, current, held_start + period, held_end)
+        sections[code] = (opens[resting], strobed["across"][resting], strobed["across"][driven], held)
+        if held_start - step_end > 15 * period:
+            if event is not None:
+                raise ModelError("more than one event is followed by quiet periods")
+            event = (step_start, step_end, held_start)
+    missing = [code for code in BANK_CODES if code not in sections]
+    if missing:
+        raise ModelError(f"no charge-per-cycle section at codes {missing}")
+    if event is None:
+        raise ModelError("no event with quiet periods after it")
+    c_int = event_capacitance(time, current, phase_ends, sampled["vint"], event, period, minimum)
+
+    # CHARGE PER CYCLE AND REST
+    c_s, offsets = {}, {}
+    for code, (edges, resting, driven, held) in sections.items():
+        share, moved = c_int * code / post.UNIT_RATIO, np.inf
+        for _ in range(passes):
+            ratio = c_int / (c_int + share)
+            rise = fit.asymptote(driven, ratio) - fit.asymptote(resting, ratio)
+            if rise <= 0:
+                raise ModelError(f"vint - syn did not rise under the held current at code {code}")
+            moved, share = abs(held * period / rise / share - 1), held * period / rise
+        if moved > 1e-3:
+            raise ModelError(f"C_s at code {code} moved {moved * 100:.2g} % in the last pass")
+        c_s[code] = share
+        means = equation.means_between(time, columns["v(vint)"] - columns["v(vref)"], edges)
+        offsets[code] = fit.asymptote(means, ratio)
+    return {"c_int": c_int, "c_s": c_s, "offsets": offsets, "offset": float(np.mean(list(offsets.values()))),
+            "period": period}
 
 
 # COMPARISON
@@ -160,20 +218,36 @@ def decay_taus(path, only=None):
 # BENCH
 
 def parameters(folder, cells):
-    """The model's parameters from the block runs of the core and of maltau_gm."""
+    """The model's parameters from block runs of the core, its OTA, maltau_gm and the whole cell."""
     kit.simulate(compose(ROOT / "benches/model/core.sp", cells), folder / "core")
     time, columns = waveform.read(folder / "core" / "core.txt", CORE_COLUMNS)
     core = core_parameters(time, columns)
-    gm_log = kit.simulate(compose(ROOT / "benches/blocks/gm_dc.sp", cells), folder / "gm")
-    return {"maltau_clock": 1 / core["period"], "maltau_c_int": core["c_int"],
-            "maltau_c_unit": core["c_s"] / BANK_CODE, "maltau_offset": core["offset"],
-            "maltau_g_m": printed(gm_log, "gm_us") * 1e-6, "maltau_i_rest": printed(gm_log, "offset_na") * 1e-9}
+    ota_log = kit.simulate(compose(ROOT / "benches/model/ota.sp", cells), folder / "ota")
+    gm_log = kit.simulate(compose(GM_DECK, cells), folder / "gm")
+    supply_log = kit.simulate(compose(ROOT / "benches/model/supply.sp", cells + [ROOT / "spice/maltau.spice"]),
+                              folder / "supply")
+    values = {"maltau_clock": 1 / core["period"], "maltau_c_int": core["c_int"], "maltau_offset": core["offset"],
+              "maltau_gain": printed(ota_log, "ota_gain"), "maltau_gm_ota": printed(ota_log, "ota_gm_us") * 1e-6,
+              "maltau_g_m": printed(gm_log, "gm_us") * 1e-6, "maltau_i_rest": printed(gm_log, "offset_na") * 1e-9,
+              "maltau_i_supply": (printed(supply_log, "supply_ua") - printed(supply_log, "isyn_ua")) * 1e-6}
+    for code, c_s in core["c_s"].items():
+        values[f"maltau_c_s{code}"] = c_s
+    extra = {f"offset_code{code}_mv": offset * 1e3 for code, offset in sorted(core["offsets"].items())}
+    return values, extra
 
 
-def parameter_figures(values):
-    return {"c_int_pf": values["maltau_c_int"] * 1e12, "c_unit_ff": values["maltau_c_unit"] * 1e15,
-            "offset_mv": values["maltau_offset"] * 1e3, "g_m_us": values["maltau_g_m"] * 1e6,
-            "i_rest_na": values["maltau_i_rest"] * 1e9}
+def parameter_figures(values, extra):
+    figures = {"c_int_pf": values["maltau_c_int"] * 1e12}
+    figures.update({f"c_s_code{code}_ff": values[f"maltau_c_s{code}"] * 1e15 for code in BANK_CODES})
+    figures["c_s_code15_ff"] = sum(values[f"maltau_c_s{code}"] for code in BANK_CODES) * 1e15
+    figures["offset_mv"] = values["maltau_offset"] * 1e3
+    figures.update(extra)
+    figures.update({"ota_gain": values["maltau_gain"], "ota_gm_us": values["maltau_gm_ota"] * 1e6,
+                    "supply_ua": values["maltau_i_supply"] * 1e6, "g_m_us": values["maltau_g_m"] * 1e6,
+                    "i_rest_na": values["maltau_i_rest"] * 1e9})
+    # isyn step per charge of an event, G_m/C_int: uS over pF is uA per pC
+    figures["weight_ua_per_pc"] = figures["g_m_us"] / figures["c_int_pf"]
+    return figures
 
 
 def simulate_model(deck, values, folder, header):
@@ -187,8 +261,8 @@ def simulate_model(deck, values, folder, header):
 def bench(folder, header, netlist):
     folder = Path(folder)
     cells = [header, netlist]
-    values = parameters(folder, cells)
-    figures = parameter_figures(values)
+    values, extra = parameters(folder, cells)
+    figures = parameter_figures(values, extra)
 
     # MODEL
     model = {}
@@ -227,9 +301,9 @@ def sweep_decay(path, clock):
 def sweep(folder, header, netlist, corner):
     """tau of the model at every code and clock, at the corner of its block runs."""
     folder = Path(folder)
-    values = parameters(folder, [header, netlist])
+    values, extra = parameters(folder, [header, netlist])
     lines = [TABLE_HEADER]
-    figures = parameter_figures(values)
+    figures = parameter_figures(values, extra)
     for clock_mhz in CLOCKS_MHZ:
         clock = clock_mhz * 1e6
         worst = 0.0
