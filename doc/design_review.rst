@@ -137,3 +137,106 @@ netlists.
        so the row stands open in ``signoff/pending`` and the rest current is stated as the
        transconductor's offset, the first target of the offset trim.
      - ``benches/blocks/gm_match.sp``, 16 fixed-seed samples at tt, outside CI
+
+Review of the signed-off circuit
+--------------------------------
+
+Both configurations had signed off. The netlists, the extracted core, the records of that run and
+the planted faults were read, and the noise deck was rerun with per-device totals. A reviewer with
+no part in the design then read the revision of the plan (maltau architecture, Revision after the
+signed-off circuit), the offset trim and the inhibitory channel, against the specification and
+the measured figures. R26 belongs to the inhibitory channel, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - isyn is the difference of two folded 4 uA branches, each a 12 uA source less an 8 uA tail,
+       so 1 % of current mismatch is 30 mV at the input. The rest current had a sigma of 261 nA
+       (about 65 mV), which loses every event under about half the maximum weight on a -1 sigma
+       die, while the README spoke of a few millivolts.
+     - serious
+     - @@R15FIX@@
+     - trim bench, 16 samples at tt (rows trim_rest and trim_min_event);
+       ``benches/blocks/gm_match.sp`` for the untrimmed figure
+   * - R16
+     - bank_bit_slip was a slip of the layout script that LVS also sees, moved no figure of the
+       model and reran the 400 s tau bench at three corners.
+     - serious
+     - @@R16FIX@@
+     - both faults in CI
+   * - R17
+     - The strobed rest sits 5.8 to 7.2 mV above the period mean at every code. It comes from the
+       phi1 lines, which couple 4.36 fF to vint in the extraction.
+     - minor
+     - The README and the datasheet give the measured figure. phi1 is to be routed away from the
+       vint trunk when the core is next drawn.
+     - offset bench, ``offset_strobe_codeN_mv`` printed beside each row
+   * - R18
+     - The model's OTA gain, OTA gm and supply current were fixed at tt, and C_s was a code-15 run
+       divided by 15. The model's tau was 1.1 to 1.8 % short at every code.
+     - serious
+     - @@R18FIX@@
+     - model bench and row model_tau at every corner
+   * - R19
+     - G_m runs 3.27 to 4.85 uS over the crossings and C_int -16 to +18 %, so the weight of an
+       event spreads by about -31 to +44 %, which no row sees because the trains fit their gain.
+     - minor
+     - The datasheet gives G_m and the weight per unit charge with their spread.
+     - model bench at every corner and ``make crossings`` (gm_dc)
+   * - R20
+     - The noise estimate is 224 uV at tt, most of it from the OTA's NMOS sinks, and set by the
+       200 fF on ota_out.
+     - minor
+     - 0.5 pF more MIM on ota_out was simulated on the extracted core: 194.5 to 225.7 uV, with the
+       loop, sum and offset rows still met. It goes into the array when the core is next drawn,
+       and the noise row stays missed at fast_hot.
+     - noise, loop, sum and offset benches (failure notes, Integrated noise over the stretch limit)
+   * - R21
+     - The leak turns a DC current into syn into a rest shift of I/(f C_s), and nothing stated how
+       much leakage the IP takes.
+     - minor
+     - The datasheet gives the shift against the current and the leakage of a column of 256 off
+       synapses at fast_hot.
+     - ``benches/blocks/syn_leak.sp`` (``make leak``), outside CI
+   * - R22
+     - A 16-sample trim bench and the dual-channel benches would take CI past 30 minutes on 8
+       cores and past two hours on 2 cores.
+     - serious
+     - 180 CPU minutes and 30 minutes on 8 cores. bank_bit_slip is caught by LVS, the drawn
+       core's configuration runs only the decays at codes 1 and 15, and every transient bench runs
+       with ``.options klu``, whose figures matched the default solver at tt.
+     - wall time and CPU of each bench in the CI run (README, Run time)
+   * - R23
+     - A trim chosen on operating points with the switches held misses the clocked part of the
+       rest, and a step of 35 nA at the major carry of a binary DAC leaves too little of the
+       window.
+     - serious
+     - @@R23FIX@@
+     - trim bench, 16 samples
+   * - R24
+     - At a rest of 10 nA the output mirror's sum node has a pole near 50 ns, so a
+       minimum-weight event at code 15 reaches about 55 % of its proportion.
+     - serious
+     - The trimmed rest is held at 50 to 130 nA, and the minimum-weight event is judged through
+       isyn against its proportion of a maximum-weight event.
+     - trim bench, row trim_min_event
+   * - R25
+     - A trim made at 27 C drifts by 25 to 75 nA at the ends of the temperature range when its
+       unit comes from ibias and the error it cancels follows the mirror's gm/ID.
+     - serious
+     - @@R25FIX@@
+     - trim bench, rows trim_rest_0c and trim_rest_85c
+   * - R26
+     - The bench membrane follows isyn_i, so net inhibition takes it below 0.3 V, where the
+       sinking output of the inhibitory channel leaves saturation.
+     - serious
+     - Mixed trains sized per corner so that the membrane stays within 0.3 to 1.3 V, and a block
+       row for the sinking output at 0.3 V. This belongs to maltau_ei, which is not built yet.
+     - stands in ``signoff/pending`` with the inhibitory channel

@@ -77,7 +77,8 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 | Patch | Slip | Caught by |
 |---|---|---|
 | bias_narrow_pbias_diode | the pbias diode of maltau_bias drawn 8 um wide instead of 12 um | phase_margin |
-| bank_bit_slip | the bit table of the drawn bank gives one unit of bit 1 to bit 0, so code 1 switches two units and C_s at code 1 doubles | tau_code1 (-49.9 % at tt with `signoff sim` on the patched extracted core) |
+| bias_narrow_reference_diode | the reference diode of maltau_bias drawn 2 um wide instead of 4 um, so every mirrored current doubles; the model's block runs read maltau_bias, and its supply current moves from 360 to 617 uA at tt | power (1128 uW at tt with `signoff sim` on the patched copy) |
+| bank_bit_slip | the bit table of the drawn bank gives one unit of bit 1 to bit 0, so code 1 switches two units and C_s at code 1 doubles | LVS of maltau_core |
 | switch_well_floats | the well tap strap of the S2 PMOS left out of the drawn switch cell | LVS of maltau_core |
 
 tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the loop bench, which must then print no loop figure.
@@ -113,6 +114,7 @@ DRC, LVS and extraction of the core take under 20 s, and the layout fault a few 
 | `make tables` | gm/ID, switch and delay tables of the kit's unit devices at every corner, into build/tables |
 | `make blocks` | every block testbench in benches/blocks at every corner |
 | `make crossings` | the shortest testbench of each block at the crossings of the ranges (doc/crossings.md), outside CI |
+| `make leak` | the rest shift of vint against DC current into syn, with a column of 256 off synapses at fast_hot (benches/blocks/syn_leak.sp), outside CI |
 | `make plots RUN=FOLDER` | the decay, sum and offset plots of the datasheet from the records of a `signoff run` (default build/signoff/maltau/spec) |
 | `make sweep-tau` | tau at every code at 12.5, 25, 50 and 100 MHz on the model at each corner, with the tau bench's transistor points, into build/sweeps/tau and doc/tau_clock.png, outside CI |
 | `make sweep-overload` | eight maximum-weight events and the recovery on transistors at tt and slow_cold, outside CI |

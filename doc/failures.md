@@ -89,3 +89,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Attempt 1: 1 pF and 3 pF from vref to vss in the extracted netlist. Every code moved by -2.6 and -3.2 mV, and the slope stayed.
 - Attempt 2: a separate reset node for S1 and S3, fed from vref through 20 kOhm with 0.5 pF and through 5 kOhm with 2 pF. Every code moved by -7 and -4 mV, and the slope stayed.
 - Attempt 3, which went in: the bank became the centre row of the array, each unit directly over its own switch cell, with plate wires of about 6 um. That alone left about 2.7 fF on a top plate and still a slope of about 1.1 mV a code, which tests that removed single coupling capacitors from the netlist traced to about 0.2 fF from each top plate to the other bits' phase lines. A vdd shield under and beside every top-plate wire cut that coupling from 2.97 fF to 0.15 fF in all. Each top plate now carries 3.1 fF to other nets and each bottom plate 4.5 to 4.6 fF, and the nominal offsets are -1.0 to +2.7 mV at codes 1 to 15 (offset bench at tt without mismatch, extracted core). The swing rows read -0.05 and 1.71 % at tt (tau bench, extracted core).
+
+## Integrated noise over the stretch limit
+- Seen: the noise estimate reads 224, 213 and 257 uV at tt, slow_cold and fast_hot against the stretch limit of 200 uV (noise bench, last CI run, extracted core). 62 % of it comes from the OTA's NMOS sinks, whose gm is about twice the input pair's, and the bandwidth is set by the 200 fF of compensation on ota_out.
+- Attempt 1: 0.5 pF more MIM on ota_out, as one 15.66 um square cap_mim_m3_1 added by the bench to the labelled ota_out net of the extracted core, so the rest of the drawn core was unchanged. The noise fell to 194.5, 181.0 and 225.7 uV, and the phase margin rose to 77.1, 83.4 and 66.6 degrees (noise and loop benches, `signoff sim` at every corner). The sum row read 0.12, 0.09 and 0.15 % at 1.62 V and 0 C (sum bench), and the offset rows 9.2 to 11.9 mV as |mean| + 3 sigma over 16 samples at tt (offset bench), so the loop, sum and offset rows all still hold.
+- Not yet in the product. The added capacitance belongs in the drawn array (25 of its 70 dummy units), and it goes in when maltau_core is next drawn, together with moving phi1 away from the vint trunk. The noise row would still be missed at fast_hot by 13 %.
