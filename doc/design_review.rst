@@ -162,14 +162,21 @@ the measured figures. R26 belongs to the inhibitory channel, which is not built 
        (about 65 mV), which loses every event under about half the maximum weight on a -1 sigma
        die, while the README spoke of a few millivolts.
      - serious
-     - @@R15FIX@@
-     - trim bench, 16 samples at tt (rows trim_rest and trim_min_event);
-       ``benches/blocks/gm_match.sp`` for the untrimmed figure
+     - Not closed yet. A cut with res_high_po in the NMOS mirror (30 kOhm) and the folding
+       sources (8.3 kOhm), on local bias lines, brought the untrimmed sigma to 114 nA, and a
+       six-bit trim of 25 nA steps reached 651 nA down and 929 nA up from its usual code 26. The
+       same cut settled 3 to 6 ns slower and missed the train row at slow_cold (5.4 %), so it is
+       not in the product, and the README and the datasheet give the untrimmed offset as measured.
+     - ``benches/blocks/gm_match.sp`` for the untrimmed figure; the trim bench once it is in CI
+       (``signoff/pending``, offset_trim)
    * - R16
      - bank_bit_slip was a slip of the layout script that LVS also sees, moved no figure of the
        model and reran the 400 s tau bench at three corners.
      - serious
-     - @@R16FIX@@
+     - bank_bit_slip is in the drawn core's configuration and is caught by LVS. The new
+       circuit fault narrows the reference diode of maltau_bias, which the model's block runs
+       read. It moves the model's supply current from 360 to 617 uA and its OTA gain from 532 to
+       233 at tt, and is caught by the power row.
      - both faults in CI
    * - R17
      - The strobed rest sits 5.8 to 7.2 mV above the period mean at every code. It comes from the
@@ -182,7 +189,9 @@ the measured figures. R26 belongs to the inhibitory channel, which is not built 
      - The model's OTA gain, OTA gm and supply current were fixed at tt, and C_s was a code-15 run
        divided by 15. The model's tau was 1.1 to 1.8 % short at every code.
      - serious
-     - @@R18FIX@@
+     - The OTA gain and gm come from a DC run of the OTA in the core, the supply current
+       from a 1 us run of the cell, and C_s from the charge per cycle at codes 1, 2, 4 and 8.
+       The model's tau now lies within 0.03 to 0.72 % of the transistors.
      - model bench and row model_tau at every corner
    * - R19
      - G_m runs 3.27 to 4.85 uS over the crossings and C_int -16 to +18 %, so the weight of an
@@ -211,28 +220,33 @@ the measured figures. R26 belongs to the inhibitory channel, which is not built 
      - serious
      - 180 CPU minutes and 30 minutes on 8 cores. bank_bit_slip is caught by LVS, the drawn
        core's configuration runs only the decays at codes 1 and 15, and every transient bench runs
-       with ``.options klu``, whose figures matched the default solver at tt.
+       with ``.options klu``, whose figures matched the default solver at tt (and the train bench
+       at fast_hot). The model's core and supply runs keep the default solver.
      - wall time and CPU of each bench in the CI run (README, Run time)
    * - R23
      - A trim chosen on operating points with the switches held misses the clocked part of the
        rest, and a step of 35 nA at the major carry of a binary DAC leaves too little of the
        window.
      - serious
-     - @@R23FIX@@
-     - trim bench, 16 samples
+     - Not closed yet. The search reads each bit's step in a transient between codes whose
+       outputs are on, and the DAC keeps its usual code five codes from the major carry. The bench
+       is not yet in CI.
+     - trim bench, 16 samples, pending
    * - R24
      - At a rest of 10 nA the output mirror's sum node has a pole near 50 ns, so a
        minimum-weight event at code 15 reaches about 55 % of its proportion.
      - serious
-     - The trimmed rest is held at 50 to 130 nA, and the minimum-weight event is judged through
-       isyn against its proportion of a maximum-weight event.
-     - trim bench, row trim_min_event
+     - Not closed yet. The trimmed rest is to be held at 50 to 130 nA, and the minimum-weight
+       event judged through isyn against its proportion of a maximum-weight event.
+     - trim bench, pending
    * - R25
      - A trim made at 27 C drifts by 25 to 75 nA at the ends of the temperature range when its
        unit comes from ibias and the error it cancels follows the mirror's gm/ID.
      - serious
-     - @@R25FIX@@
-     - trim bench, rows trim_rest_0c and trim_rest_85c
+     - Not closed yet. The DAC unit of the simulated cut was a copy of the folding-source
+       current and moved from 24.8 to 25.2 nA between 0 and 85 C. The per-die rows wait for the
+       trim bench.
+     - trim bench, pending
    * - R26
      - The bench membrane follows isyn_i, so net inhibition takes it below 0.3 V, where the
        sinking output of the inhibitory channel leaves saturation.

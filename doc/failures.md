@@ -94,3 +94,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Seen: the noise estimate reads 224, 213 and 257 uV at tt, slow_cold and fast_hot against the stretch limit of 200 uV (noise bench, last CI run, extracted core). 62 % of it comes from the OTA's NMOS sinks, whose gm is about twice the input pair's, and the bandwidth is set by the 200 fF of compensation on ota_out.
 - Attempt 1: 0.5 pF more MIM on ota_out, as one 15.66 um square cap_mim_m3_1 added by the bench to the labelled ota_out net of the extracted core, so the rest of the drawn core was unchanged. The noise fell to 194.5, 181.0 and 225.7 uV, and the phase margin rose to 77.1, 83.4 and 66.6 degrees (noise and loop benches, `signoff sim` at every corner). The sum row read 0.12, 0.09 and 0.15 % at 1.62 V and 0 C (sum bench), and the offset rows 9.2 to 11.9 mV as |mean| + 3 sigma over 16 samples at tt (offset bench), so the loop, sum and offset rows all still hold.
 - Not yet in the product. The added capacitance belongs in the drawn array (25 of its 70 dummy units), and it goes in when maltau_core is next drawn, together with moving phi1 away from the vint trunk. The noise row would still be missed at fast_hot by 13 %.
+
+## Model tau short by 1.2 to 1.8 % at every code
+- Seen: the model bench of the signed-off circuit gave the model's tau 1.18 to 1.82 % below the transistors' at codes 1, 4 and 15, the same share at every code.
+- Cause: C_s came from one charge-per-cycle run at code 15 divided by 15, which read about 1 % high, and a unit at code 15 is not a unit at code 1 (20.83 against 20.61 fF at tt). The OTA gain, its gm and the supply current were fixed at tt.
+- Fix: C_s of each bit from the charge per cycle at codes 1, 2, 4 and 8, the OTA's gain and gm from a DC run through the core, the supply current from a 1 us run of the cell. The model now lies within 0.26, 0.29 and 0.72 % of the transistors at tt, slow_cold and fast_hot (model bench, `signoff sim` at each corner, extracted core). What remains is at code 15, where the four bits measured alone give 0.3 to 0.9 % more C_s than the code-15 decay shows. The cause of that was not isolated.
+- The sparse solver was tried on the new core run and dropped: the figures agreed, but it took 314 s against 151 s at fast_hot, and the supply run stopped on "timestep too small" at the ramp.
+
+## Degenerated transconductor with trim missed the train row
+- Seen: a cut of maltau_gm with 30 kOhm of res_high_po under the NMOS mirror, 8.3 kOhm over the folding sources, local bias lines for both and a six-bit trim DAC (25 nA steps, usual code 26) gave 5.44 % of peak in the train bench at slow_cold against the 5 % of main_corners, with the fitted tau 4.5 % long (`signoff sim`, extracted core). The block itself met its own figures: G_m 4.00 uS, INL 0.23 %, untrimmed rest-current sigma 114 nA without the DAC (gm_match, 16 samples), trim DNL 0.03 LSB.
+- Cause, not yet found. The cut settles 3 to 6 ns slower from mid scale (gm_step), but the stretched tau points at a slow part of the response, most likely a local bias line that settles over hundreds of ns after power-up or after an event.
+- Attempt 1: 200 fF of MIM on each of the three local lines. The train error rose to 29.9 %, which supports a slowly settling line.
+- The cut is not in the product. maltau_gm stays as signed off and the trim stands in signoff/pending.
+- Met on the way: narrow sinks on nbias run at another density than the W=4 unit (a W=0.8 sink carried 0.79 to 1.05 uA over the corners), so the folding line sink is W=2, L=5; 0.2 V of folding degeneration starved the local line at slow_cold; the degenerated mirror sinks went into triode on ncas and needed lvt cascodes on their own line; DAC weights drawn with nf fingers gave 0.8 LSB of DNL at slow_cold and fast_hot, because the kit scales its corner shift by a device's total width, so every unit is a separate device.
