@@ -12,7 +12,7 @@ where q_f is the charge of event f, C_int the 3.2 pF integrating capacitor, f th
 - The leak is a stray-insensitive switched-capacitor resistor between vint and syn. In phi1 both plates of every active bank unit are reset to vref, and in phi2 the units sit between vint and syn, where they take a share C_s/(C_int + C_s) of the excursion of vint. The excursion therefore falls by the ratio C_int/(C_int + C_s) in each period, which gives tau = T/ln(1 + C_s/C_int). That is within 0.3 % of C_int/(f C_s) at code 1 and 4.6 % longer at code 15.
 - C_s is code times 20 fF, from a 4-bit bank of 1, 2, 4 and 8 units. The code is latched while phi1 is asserted, so a change takes effect at a clock edge and never in the middle of a transfer.
 - maltau_clkgen makes the two non-overlapping phases and their early copies from the clock. The top plate of each unit faces syn and vref, and its switches open first, on the early phases. The bottom-plate switches to vint and vref open later, when the top plate already floats, so their channel charge has no path into syn.
-- maltau_gm is a source-degenerated transconductor with res_high_po. It sources isyn = G_m (vint - vref) plus a small rest current into the membrane, and its output is cut off a few millivolts below vref.
+- maltau_gm is a source-degenerated transconductor with res_high_po. It sources isyn = G_m (vint - vref) plus a small rest current into the membrane, and on a nominal die its output is cut off a few millivolts below vref. Over mismatch that point moves by about 65 mV (one sigma), see Offsets.
 - maltau_bias is a cascode mirror of the 5 uA reference with a start-up circuit, and feeds every block.
 
 maltau_core holds the OTA, C_int and the bank and is drawn and extracted. The bias mirror, the clock generator and the transconductor are schematics.
@@ -52,13 +52,14 @@ Minimum and maximum are taken over the three corners of the specification (tt at
 | Summed events against their linear sum | to 500 mV, 1.62 V, 0 C | 0.12 | 0.14 | 0.17 | % of peak | CI, sum, extracted core |
 | isyn against the equation | trains at 100 MHz code 4 | 0.48 | 0.78 | 1.87 | % of peak | CI, train, extracted core |
 | | trains at 12.5 MHz code 1 and 100 MHz code 15 | | 1.02 | | % of peak | CI, train_tt, extracted core |
-| C_int | | 2.761 | 3.274 | 3.862 | pF | model bench, extracted core |
-| C_s per unit, from the charge per cycle | code 15 | 17.62 | 20.83 | 24.53 | fF | model bench, extracted core |
+| C_int | | 2.761 | 3.279 | 3.864 | pF | model bench, extracted core |
+| C_s of bit 0, from the charge per cycle | code 1 | 17.36 | 20.64 | 24.27 | fF | model bench, extracted core |
 | Integrator phase margin | full bank, transconductor load | 63.0 | 73.4 | 79.5 | deg | CI, loop, extracted core |
 | OTA DC gain | vint = 0.4 V | 51.0 | 54.5 | 55.6 | dB | blocks, ota_dc, and crossings |
-| Rest of vint above vref, no mismatch | period mean, code 15 | 2.1 | 2.1 | 5.7 | mV | model bench, extracted core |
+| Rest of vint above vref, no mismatch | period mean, mean of codes 1, 2, 4 and 8 | | 0.43 | | mV | model bench at tt, extracted core |
 | Rest offset of vint, \|mean\| + 3 sigma | every code, 16 samples at tt | 9.3 | | 12.0 | mV | CI, offset, extracted core |
 | G_m of maltau_gm | | 3.27 | 3.89 | 4.85 | uS | model bench and crossings, gm_dc, schematic |
+| Weight of an event at isyn, G_m/C_int | three corners | 0.913 | 1.185 | 1.555 | uA per pC | model bench, extracted core and gm_dc |
 | isyn at rest, no mismatch | vint = vref | 5.0 | 14.6 | 28.7 | nA | model bench, gm_dc, schematic |
 | isyn at rest over mismatch | 16 samples at tt | | mean 132, sigma 261 | | nA | blocks, gm_match, schematic |
 | Start-up, supply ramp of 1 us to vint within 15 mV | code 15 | 0.91 | 1.02 | 1.13 | us | CI, startup, extracted core |
@@ -66,7 +67,8 @@ Minimum and maximum are taken over the three corners of the specification (tt at
 | Power | 1.8 V, 27 C, code 15 | | 667 | | uW | CI, power, extracted core |
 | Integrated vint noise, estimate from .noise | switches held in phi2 | 213 | 224 | 257 | uV rms | CI, noise, extracted core |
 | Non-overlap of the clock phases | 45 to 55 % duty | 0.29 | | 0.81 | ns | crossings, clkgen_timing, schematic |
-| Model tau against the transistors | codes 1, 4 and 15 | -1.82 | -1.18 | -0.79 | % | model bench, model and extracted core |
+| Model tau against the transistors | codes 1, 4 and 15 | -0.72 | -0.26 | +0.04 | % | model bench, model and extracted core |
+| Rest shift from DC current into syn | code 1, 12.5 MHz, fast_hot | | 5.04 | | mV per nA | blocks, syn_leak, schematic |
 
 The OTA's NMOS stack keeps 44 mV above saturation at tt and 31 mV at fast_hot against its budget of 50 mV (ota_dc), and its gain misses the 60 dB budget at every corner. No row of the specification is missed because of either.
 
@@ -76,7 +78,7 @@ The integrator's rest offset is untrimmed. Over 16 mismatch samples at tt (offse
 
 ![offset distribution](offsets.png)
 
-The transconductor's offset is larger and is the first target of the trim. Over 16 samples at tt (gm_match) the rest current of isyn has a mean of 132 nA and a sigma of 261 nA, about 65 mV of vint at 4 uS, and in 5 of the 16 samples the output is cut off at rest, so that events below a few millivolts give no isyn. The design review asked for 40 nA, which needs a new topology of maltau_gm (doc/failures.md, Transconductor rest current over mismatch).
+The transconductor's offset is larger and is the first target of the trim. Over 16 samples at tt (gm_match) the rest current of isyn has a mean of 132 nA and a sigma of 261 nA, about 65 mV of vint at 4 uS and up to about 200 mV at 3 sigma. In 5 of the 16 samples the output is cut off at rest. A -1 sigma die gives no isyn until vint has risen about 65 mV, so every event under about half the maximum weight is lost, and a +2 sigma die puts about a third of full scale into the membrane at rest. The offset trim that removes it was simulated on a degenerated cut of maltau_gm but is not in the product yet (doc/failures.md, Degenerated transconductor with trim missed the train row).
 
 ## Start-up
 
@@ -97,32 +99,51 @@ model/maltau.va is a continuous Verilog-A model of the top cell, compiled with O
     C_int d(vint - syn)/dt = i_event - g_leak (vint - syn),    g_leak = f C_int ln(1 + C_s/C_int)
     i_ota = (g_ota / A) (vref + offset + A (vref + offset - syn) - vint)
     isyn = softplus(i_rest + G_m (vint - vref)) from vdd
-    i(vdd) = 370 uA
+    i(vdd) = i_supply
 
-Here i_event is the current that the synapse sinks from syn, and i_ota is the current that the OTA drives into vint, with gain A and input transconductance g_ota. The averaged conductance keeps the per-cycle law, so the model's tau is T/ln(1 + C_s/C_int) and not C_int/(f C_s). OpenVAF has no events, so the clock frequency and the code are parameters and the clk and code pins are only loads. The OTA's gain (54.5 dB) and input transconductance are the tt values of ota_dc, and the supply current is that of the power bench.
+Here i_event is the current that the synapse sinks from syn, and i_ota is the current that the OTA drives into vint, with gain A and input transconductance g_ota. C_s is the sum of the four bits' capacitances that the code selects. The averaged conductance keeps the per-cycle law, so the model's tau is T/ln(1 + C_s/C_int) and not C_int/(f C_s). OpenVAF has no events, so the clock frequency and the code are parameters and the clk and code pins are only loads.
 
-The model bench (`signoff sim signoff/maltau.toml model`, part of CI) takes the other parameters at each corner from block runs of the same netlists that the transistor benches use:
+The model bench (`signoff sim signoff/maltau.toml model`, part of CI) takes every parameter at its corner from block runs of the same netlists that the transistor benches use:
 
-- C_s is the charge per period of a steady 3 uA drawn from syn over the rise of vint - syn that it holds at the opening of the syn-side switch, at code 15;
+- C_s of each bit is the charge per period of a steady current drawn from syn at codes 1, 2, 4 and 8, over the rise of vint - syn that it holds at the opening of the syn-side switch;
 - C_int is the charge of one 40 uA event over the step of vint, with the strobes on each side fitted and taken at the event's charge centre;
 - offset is the period mean of vint above vref at rest, from the same run;
+- the OTA's gain and input transconductance come from a DC run of the OTA inside the core;
+- the supply current comes from a 1 us run of the whole cell at code 15 and 100 MHz, with isyn left out;
 - G_m and the rest current come from a DC sweep of maltau_gm (gm_dc).
 
-| Corner | C_int (pF) | C_s a unit (fF) | offset (mV) | G_m (uS) | isyn at rest (nA) |
-|---|---|---|---|---|---|
-| tt | 3.274 | 20.83 | 2.11 | 3.89 | 14.6 |
-| slow_cold | 3.862 | 24.53 | 4.27 | 3.53 | 5.0 |
-| fast_hot | 2.761 | 17.62 | 5.71 | 4.29 | 28.7 |
+The figures below come from `signoff sim signoff/maltau.toml model` at each corner on the circuits of this release, with the extracted core.
+
+| Corner | C_int (pF) | C_s of bits 1, 2, 4, 8 (fF) | OTA gain | OTA gm (uS) | Supply (uA) | G_m (uS) | G_m/C_int (uA per pC) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.279 | 20.64, 41.17, 82.41, 165.86 | 532 | 617 | 360 | 3.89 | 1.185 |
+| slow_cold | 3.864 | 24.27, 48.55, 97.26, 194.93 | 607 | 663 | 348 | 3.53 | 0.913 |
+| fast_hot | 2.761 | 17.36, 34.57, 69.52, 140.00 | 364 | 547 | 380 | 4.29 | 1.555 |
 
 It then runs the tau bench on the model and on the transistors and compares the fitted tau at codes 1, 4 and 15.
 
-| Corner | Code 1 model / transistors (ns) | Code 4 (ns) | Code 15 (ns) | Worst difference |
+| Corner | Code 1 | Code 4 | Code 15 | Worst difference |
 |---|---|---|---|---|
-| tt | 1577.9 / 1596.7 | 398.2 / 403.0 | 109.8 / 111.1 | -1.18 % |
-| slow_cold | 1580.3 / 1598.5 | 398.8 / 403.6 | 110.0 / 110.8 | -1.20 % |
-| fast_hot | 1573.0 / 1598.7 | 397.0 / 402.9 | 109.5 / 111.5 | -1.82 % |
+| tt | -0.14 % | +0.04 % | -0.26 % | 0.26 % |
+| slow_cold | -0.03 % | -0.29 % | +0.02 % | 0.29 % |
+| fast_hot | -0.11 % | -0.09 % | -0.72 % | 0.72 % |
 
-The specification allows 5 %. The model is short by about the same share at every code, so the difference lies in C_s and not in the averaging. When the switches open at the end of phi2 syn has not quite returned to vref, and the units leave with a little less charge than the charge per cycle measured over vint - syn gives, which we estimate at about 1 %. The model does not show the clock ripple, the dip of syn under an event, the transconductor's settling, noise or switch leakage, and its tau scales exactly as 1/f.
+The specification allows 5 %. What remains is mostly at code 15, where the four bits measured alone give 0.3 to 0.9 % more C_s than the code-15 decay shows. We have not isolated why; the OTA settling with all 15 units switched at once and the lower level of the charge-per-cycle run (about 95 mV against decays from 400 mV) are the likely causes. The model does not show the clock ripple, the dip of syn under an event, the transconductor's settling, noise or switch leakage, and its tau scales exactly as 1/f.
+
+The weight of an event at the output, G_m q/C_int, follows both G_m and C_int. Over the three corners it runs from 0.913 to 1.555 uA per pC, -23 to +31 % against tt. G_m alone spreads from 3.27 to 4.85 uS over the corners and crossings (gm_dc, doc/crossings.md), so with the MIM corners the weight can spread by about -31 to +44 %. No row sees it, because the train benches fit their gain.
+
+## Leakage into syn
+
+The leak turns any DC current into syn into a rest shift of vint of I/(f C_s). `make leak` runs benches/blocks/syn_leak.sp at fast_hot on the schematic of the whole cell, with the synapse stand-in replaced by a column of 256 off synapse sinks (4/0.5 um each) on the 1 pF line, and steps a further DC current into the line.
+
+| Code and clock | Shift (mV per nA) | I/(f C_s) with 20 fF units (mV per nA) | Shift from the column's own leakage (mV) |
+|---|---|---|---|
+| code 1, 12.5 MHz | 5.04 | 4.0 | 17.1 |
+| code 1, 100 MHz | 0.608 | 0.5 | 2.20 |
+| code 15, 12.5 MHz | 0.312 | 0.267 | 1.09 |
+| code 15, 100 MHz | 0.0386 | 0.0333 | 0.13 |
+
+The column leaks 3.4 to 3.6 nA at 85 C. The measured shift is 16 to 26 % above the rule with nominal units, which is the low MIM corner of fast_hot (C_s 17.4 fF a unit). A chip that runs code 1 at 12.5 MHz with long columns must budget the leakage, since a few nA already move the rest by tens of millivolts.
 
 ## Sweeps
 
@@ -193,4 +214,5 @@ The decay, sum and offset plots were drawn by `make plots` (python/maltau/plot.p
 - syn dips 70 to 75 mV below vref under one 40 uA event and 86 to 99 mV under the overload burst, which the OTA's input pair needs to steer the current. The step of vint still holds the charge within 0.2 %.
 - Start-up at code 1 takes 4.3 to 4.7 us, against 2 us for the startup row at code 15.
 - tau at code 15 is 4 to 4.5 % longer than C_int/(f C_s), mostly the per-cycle law, within the 12 % of the specification.
-- The rest offset is untrimmed, and the offset trim and an inhibitory channel are later work.
+- The rest offset and the transconductor's offset are untrimmed, and the offset trim and an inhibitory channel are later work.
+- 256 off synapses on the column leak about 3.5 nA at 85 C, which moves the rest by 17 mV at code 1 and 12.5 MHz.
