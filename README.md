@@ -108,7 +108,7 @@ DRC, LVS and extraction of the core take under 20 s, and the layout fault a few 
 | Command | What it does |
 |---|---|
 | `make` | draws the core, runs the typical spike trains through the whole circuit (`signoff sim`, bench train_tt at tt), prints the fitted tau and the equation error, and writes doc/train_tt.png (isyn against the equation) |
-| `make test` | what CI runs: the device tables, the layout, the model, the Python tests, then `signoff run` of signoff/maltau.toml and signoff/maltau_core.toml side by side on seven cores and one, then the pending list |
+| `make test` | what CI runs: the device tables, the layout, the model, the Python tests, then `signoff run` of signoff/maltau.toml and signoff/maltau_core.toml side by side, the first on every core but one and the second on one, then the pending list |
 | `make model` | compiles model/maltau.va with OpenVAF into build/model/maltau.osdi |
 | `make layout` | build/gds/maltau_core.gds and doc/maltau_core.png |
 | `make tables` | gm/ID, switch and delay tables of the kit's unit devices at every corner, into build/tables |
