@@ -55,7 +55,7 @@ The figures below come from the last `.ci/run` in a fresh clone (`make test`, so
 | power (uW) | ≤ 800 | 667 | | | met |
 | main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 1.02 | | | met |
 | main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 0.78 | 0.48 | 1.87 | met |
-| model_tau, model against transistors at codes 1, 4 and 15 (%) | ≤ 5 | 1.18 | 1.20 | 1.82 | met |
+| model_tau, model against transistors at codes 1, 4 and 15 (%) | ≤ 5 | 0.26 | 0.29 | 0.72 | met (model bench with every parameter at its corner, `signoff sim` at each corner before the final run) |
 | noise, estimate from .noise (uV) | ≤ 200, stretch | 224 | 213 | 257 | missed, gates nothing |
 
 The rest offset of the integrator has a mean of -0.5 to +2.0 mV and a sigma of 2.9 to 3.9 mV over the 16 samples. The strobed rest, which gates nothing, reads 15.8 to 19.1 mV as \|mean\| + 3 sigma. The drawn core has 1488 fF of extracted wiring and an area of 22,597 um², and it passes DRC (KLayout deck and Magic's full rules) and LVS (318 devices, 29 ports).
