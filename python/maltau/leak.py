@@ -26,9 +26,9 @@ def rest_levels(time, columns, code):
     """
     edges, _ = fit.strobe(time, columns["v(xdut.phi1)"], {})
     step = columns["i(vstep)"]
-    change = time[np.flatnonzero(step > 0.5 * step.max())[0]] if step.max() > 0 else None
-    if change is None:
+    if step.max() <= 0:
         raise fit.FitError("the current step never came")
+    change = time[np.flatnonzero(step > 0.5 * step.max())[0]]
     means = equation.means_between(time, columns["v(vint)"] - columns["v(xref.vref_ideal)"], edges)
     period = float(np.median(np.diff(edges)))
     ratio = post.UNIT_RATIO / (post.UNIT_RATIO + code)

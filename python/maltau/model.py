@@ -64,9 +64,7 @@ def code_segments(time, columns):
     vdd = np.max(columns["v(phi1)"])
     bits = [(columns[f"v(code_{bit})"] > vdd / 2).astype(int) for bit in range(4)]
     code = sum(bit << index for index, bit in enumerate(bits))
-    change = np.flatnonzero(np.diff(code)) + 1
-    bounds = np.concatenate([[0], change, [len(code) - 1]])
-    return [(int(code[a]), time[a], time[b]) for a, b in zip(bounds[:-1], bounds[1:])]
+    return [(value, time[first], time[min(last, len(time) - 1)]) for value, first, last in post.segments(time, code)]
 
 
 def run_end(mask, first):
