@@ -39,14 +39,15 @@ The ports and their ranges are listed in the datasheet (doc/datasheet.md, Ports)
 
 ## Results
 
-The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. The model row compares the Verilog-A model, with its parameters from block runs of the extracted core and of maltau_gm at the same corner, against the transistor decays of the tau bench. Both configurations end in SIGNOFF PASS. The stretch noise row is printed as missed and gates nothing, and it stands in signoff/pending with the transconductor's matching, which no row of the specification judges.
+The figures below come from the last `.ci/run` in a fresh clone (`make test`, so `signoff run` of both configurations side by side), on the circuits, layout and benches as they stand here. In both configurations maltau_core is simulated as its Magic extraction with capacitance only, from the layout that `make layout` draws, while maltau_bias, maltau_clkgen and maltau_gm are simulated from their netlists. signoff labels the rows of the configuration of kind models "met on the schematic" all the same, although the bench netlists there hold the extracted core. The model row compares the Verilog-A model, with its parameters from block runs of the extracted core and of maltau_gm at the same corner, against the transistor decays of the tau bench. Both configurations end in SIGNOFF PASS. The stretch noise row is printed as missed and gates nothing. It stands in signoff/pending with the transconductor's matching, which no row of the specification judges, the offset trim and the inhibitory channel.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | tau_code1, tau against C_int/(f C_s) at code 1 (%) | ±12 | -0.21 | -0.09 | -0.08 | met |
 | tau_code4 (%) | ±12 | 0.74 | 0.91 | 0.72 | met |
 | tau_code15 (%) | ±12 | 4.12 | 3.91 | 4.53 | met |
-| swing_code1 and swing_code1_extracted, tau at 400 mV against 40 mV (%) | ±8 | -0.05 | -0.04 | 0.05 | met |
+| swing_code1, tau at 400 mV against 40 mV (%) | ±8 | -0.05 | -0.04 | 0.05 | met |
+| swing_code1_extracted, the same in the drawn core's configuration (%) | ±8 | 0.04 | -0.05 | -0.18 | met |
 | swing_code15 and swing_code15_extracted (%) | ±8 | 1.71 | 1.10 | 0.35 | met |
 | sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.14 | 0.12 | 0.17 | met |
 | phase_margin (deg) | ≥ 60 | 73.4 | 79.5 | 63.0 | met |
@@ -55,7 +56,7 @@ The figures below come from the last `.ci/run` in a fresh clone (`make test`, so
 | power (uW) | ≤ 800 | 667 | | | met |
 | main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 1.02 | | | met |
 | main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 0.78 | 0.48 | 1.87 | met |
-| model_tau, model against transistors at codes 1, 4 and 15 (%) | ≤ 5 | 0.26 | 0.29 | 0.72 | met (model bench with every parameter at its corner, `signoff sim` at each corner before the final run) |
+| model_tau, model against transistors at codes 1, 4 and 15 (%) | ≤ 5 | 0.26 | 0.29 | 0.72 | met |
 | noise, estimate from .noise (uV) | ≤ 200, stretch | 224 | 213 | 257 | missed, gates nothing |
 
 The rest offset of the integrator has a mean of -0.5 to +2.0 mV and a sigma of 2.9 to 3.9 mV over the 16 samples. The strobed rest, which gates nothing, reads 15.8 to 19.1 mV as \|mean\| + 3 sigma. The drawn core has 1488 fF of extracted wiring and an area of 22,597 um², and it passes DRC (KLayout deck and Magic's full rules) and LVS (318 devices, 29 ports).
@@ -85,23 +86,23 @@ tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the 
 
 ## Run time
 
-Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time (169 CPU minutes in all on 8 cores):
+Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time. The transient decks run with `.options klu`, which matched the default solver's figures at tt. `.ci/run` took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included.
 
 | Bench | Configuration | Clock periods | Runs | Seconds a run |
 |---|---|---|---|---|
-| tau | maltau | 780 | 3, and 3 more for the bank fault | 340 to 396 |
-| tau | maltau_core | 780 | 3 | 338 to 758 |
-| model | maltau | 300 for the core, 780 for the transistor decays, and the model | 3 | 475 to 530 |
-| sum | maltau | 356 in four transients | 3 | 161 to 167 |
-| loop | maltau | AC | 3, and 3 more for the bias fault | 9 to 21 |
-| offset | maltau | 336 | 16 | 153 to 174 |
-| power | maltau | 80 | 1 | 41 |
-| startup | maltau | 300 | 3 | 117 to 123 |
-| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 457 |
-| train | maltau | 300 | 3 | 142 to 158 |
-| noise | maltau | AC | 3 | 4 to 7 |
+| tau | maltau | 780 | 3 | 327 to 343 |
+| tau (swing deck, codes 15 and 1) | maltau_core | 600 | 3 | 232 to 528 |
+| model | maltau | core 280, supply 100, transistor decays 780, and the model | 3 | 455 to 500 (transistor decays 279 to 305) |
+| sum | maltau | 356 in four transients | 3 | 158 to 161 |
+| loop | maltau | AC | 3, and 3 more for the bias fault | 10 to 25 |
+| offset | maltau | 336 | 16 | 134 to 155 |
+| power | maltau | 80 | 1, and 1 more for the reference-diode fault | 33 |
+| startup | maltau | 300 | 3 | 100 to 112 |
+| train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 389 |
+| train | maltau | 300 | 3 | 118 to 128 |
+| noise | maltau | AC | 3 | 5 to 8 |
 
-DRC, LVS and extraction of the core take under 20 s, and the layout fault a few seconds more. The spec check of signoff/maltau.toml took 1227 s on seven cores and its two circuit faults 400 s more, that of signoff/maltau_core.toml took 1103 s on one, and `.ci/run` took 27.6 minutes of wall time, tool installs included.
+The spec check of signoff/maltau.toml took 1136 s on seven cores and its two circuit faults 34 s more. That of signoff/maltau_core.toml took 774 s on one core, with DRC, LVS and extraction of the core in about 35 s and its two layout faults in 5 s.
 
 ## Use
 

@@ -112,7 +112,7 @@ The model bench (`signoff sim signoff/maltau.toml model`, part of CI) takes ever
 - the supply current comes from a 1 us run of the whole cell at code 15 and 100 MHz, with isyn left out;
 - G_m and the rest current come from a DC sweep of maltau_gm (gm_dc).
 
-The figures below come from `signoff sim signoff/maltau.toml model` at each corner on the circuits of this release, with the extracted core.
+The figures below come from the model bench of the last `.ci/run` in a fresh clone, with the extracted core, and match the runs of `signoff sim signoff/maltau.toml model` at each corner made while designing.
 
 | Corner | C_int (pF) | C_s of bits 1, 2, 4, 8 (fF) | OTA gain | OTA gm (uS) | Supply (uA) | G_m (uS) | G_m/C_int (uA per pC) |
 |---|---|---|---|---|---|---|---|
