@@ -242,3 +242,60 @@ def test_offset_takes_the_period_mean_not_the_strobe(tmp_path):
         expected = value * 0.1 * (1 if value % 2 else -1)
         assert figures[f"offset_code{value}_mv"] == pytest.approx(expected + 1, abs=0.02)
         assert figures[f"offset_strobe_code{value}_mv"] == pytest.approx(expected + 5, abs=0.02)
+
+
+SMALL_EVENTS = [(913.7e-9, 3e-6), (1188.2e-9, 0.4e-6), (1456.1e-9, 4e-6), (2034.9e-9, 1.2e-6)]
+
+
+def small_train_record(path, drift, events=SMALL_EVENTS, tau=400e-9, gain=4e-6 / 3.2e-12, settle=1e-6):
+    """A code-4 record of isyn at 100 MHz with small events on a settling rest."""
+    time = np.arange(0, 3.2e-6, 0.5e-9)
+    enable = np.zeros_like(time)
+    sink = np.zeros_like(time)
+    isyn = drift * np.exp(-time / settle)
+    for moment, weight in events:
+        on = (time >= moment) & (time < moment + 10e-9)
+        enable[on] = 1
+        sink[on] = weight
+        later = time >= moment + 5e-9
+        isyn[later] += gain * weight * 10e-9 * np.exp(-(time[later] - moment - 5e-9) / tau)
+    columns = {"v(xh.vint)": np.full_like(time, 0.4), "v(xh.xdut.phi1)": phase_wave(time),
+               "v(en)": enable, "v(xh.code_0)": np.zeros_like(time), "v(xh.code_1)": np.zeros_like(time),
+               "v(xh.code_2)": np.full_like(time, VDD), "v(xh.code_3)": np.zeros_like(time),
+               "@v.xh.xsynapse.vsink[i]": sink, "@v.xh.xmembrane.vmeter[i]": isyn}
+    write(path, time, columns)
+
+
+def test_small_train_takes_off_the_settling_rest(tmp_path):
+    small_train_record(tmp_path / "train_small.txt", drift=8e-9)
+    small_train_record(tmp_path / "train_small_rest.txt", drift=8e-9, events=[])
+    figures = post.train_small_figures(tmp_path)
+    assert figures["error_pct"] < 1
+    assert figures["tau_ratio"] == pytest.approx(1, abs=0.01)
+
+
+def test_small_train_with_a_wrong_rest_reads_the_drift(tmp_path):
+    small_train_record(tmp_path / "train_small.txt", drift=8e-9)
+    small_train_record(tmp_path / "train_small_rest.txt", drift=-8e-9, events=[])
+    assert post.train_small_figures(tmp_path)["error_pct"] > 5
+
+
+def test_small_train_refuses_events_in_its_rest_record(tmp_path):
+    small_train_record(tmp_path / "train_small.txt", drift=8e-9)
+    small_train_record(tmp_path / "train_small_rest.txt", drift=8e-9)
+    with pytest.raises(post.fit.FitError):
+        post.train_small_figures(tmp_path)
+
+
+def test_small_train_refuses_a_rest_record_without_isyn(tmp_path):
+    # a device current that was not saved again after reset reads as one constant
+    small_train_record(tmp_path / "train_small.txt", drift=8e-9)
+    small_train_record(tmp_path / "train_small_rest.txt", drift=42e-9, events=[], settle=np.inf)
+    with pytest.raises(post.fit.FitError):
+        post.train_small_figures(tmp_path)
+
+
+def test_small_train_needs_its_rest_record(tmp_path, capsys):
+    small_train_record(tmp_path / "train_small.txt", drift=8e-9)
+    assert post.main(["train_small", str(tmp_path)]) == 1
+    assert "=" not in capsys.readouterr().out

@@ -47,14 +47,18 @@ def blanked(edges, period, events):
     return mask
 
 
-def check(time, current, events, charges, period, start, stop, tau_guess):
+def check(time, current, events, charges, period, start, stop, tau_guess, rest=None):
     """Fit gain, tau and baseline; return worst error over peak in %, tau and gain."""
-    result = fit_train(time, current, events, charges, period, start, stop, tau_guess)
+    result = fit_train(time, current, events, charges, period, start, stop, tau_guess, rest)
     return result["error_pct"], result["tau"], result["gain"]
 
 
-def fit_train(time, current, events, charges, period, start, stop, tau_guess):
-    """The fit behind check, with the per-period record and model for plots."""
+def fit_train(time, current, events, charges, period, start, stop, tau_guess, rest=None):
+    """The fit behind check, with the per-period record and model for plots.
+
+    rest, a (time, current) pair of the same run without events, is taken off
+    period by period before the fit.
+    """
     events = np.asarray(events, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(events) == 0 or len(events) != len(charges):
@@ -62,14 +66,21 @@ def fit_train(time, current, events, charges, period, start, stop, tau_guess):
     if np.any(charges <= 0):
         raise FitError("an event delivered no charge")
     edges, measured = cycle_means(time, current, period, start, stop)
+    if rest is not None:
+        rest_time, rest_current = rest
+        if rest_time[0] > edges[0] or rest_time[-1] < edges[-1] + period:
+            raise FitError("the rest record does not cover the train")
+        measured = measured - means_between(rest_time, rest_current, np.append(edges, edges[-1] + period))
     keep = ~blanked(edges, period, events)
     if np.count_nonzero(keep) < 10:
         raise FitError("too few periods left after blanking")
 
     def solve(tau):
         shape = response(edges, period, events, charges, tau)
-        basis = np.column_stack([np.ones(np.count_nonzero(keep)), shape[keep]])
-        (baseline, gain), *_ = np.linalg.lstsq(basis, measured[keep], rcond=None)
+        scale = np.max(np.abs(shape[keep]))
+        basis = np.column_stack([np.ones(np.count_nonzero(keep)), shape[keep] / scale])
+        (baseline, scaled_gain), *_ = np.linalg.lstsq(basis, measured[keep], rcond=None)
+        gain = scaled_gain / scale
         model = baseline + gain * shape
         return np.sum((model[keep] - measured[keep]) ** 2), model, baseline, gain
 

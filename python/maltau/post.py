@@ -197,8 +197,19 @@ TRAIN_COLUMNS = ["v(xh.vint)", PHASE, "v(en)", "@v.xh.xsynapse.vsink[i]",
                  "@v.xh.xmembrane.vmeter[i]"] + CODE_BITS
 
 
-def train_fit(path):
-    """Fit of one train record against the equation, with its nominal tau."""
+def train_fit(path, rest_path=None):
+    """Fit of one train record against the equation, with its nominal tau.
+
+    rest_path is a record of the same run without events, whose isyn is taken off.
+    """
+    rest = None
+    if rest_path is not None:
+        rest_time, rest_columns = waveform.read(rest_path, TRAIN_COLUMNS)
+        if np.any(rest_columns["v(en)"] > 0.5):
+            raise fit.FitError(f"{rest_path}: events in the rest record")
+        if np.ptp(rest_columns["@v.xh.xmembrane.vmeter[i]"]) == 0:
+            raise fit.FitError(f"{rest_path}: isyn is constant, so it was not recorded")
+        rest = (rest_time, rest_columns["@v.xh.xmembrane.vmeter[i]"])
     time, columns = waveform.read(path, TRAIN_COLUMNS)
     vdd = np.max(columns[PHASE])
     edges, sampled = strobes(time, columns, CODE_BITS)
@@ -214,14 +225,14 @@ def train_fit(path):
     charges = np.interp(ends + 1e-9, time, integral) - np.interp(starts - 1e-9, time, integral)
     result = equation.fit_train(
         time, columns["@v.xh.xmembrane.vmeter[i]"], starts, charges, period,
-        start=starts[0] - 10 * period, stop=time[-1], tau_guess=nominal_tau(code, period))
+        start=starts[0] - 10 * period, stop=time[-1], tau_guess=nominal_tau(code, period), rest=rest)
     result.update(code=code, period=period, nominal_tau=nominal_tau(code, period))
     return result
 
 
-def train_error(path):
+def train_error(path, rest_path=None):
     """Worst error over peak in % of one train record, and its tau over the nominal."""
-    result = train_fit(path)
+    result = train_fit(path, rest_path)
     return result["error_pct"], result["tau"] / result["nominal_tau"]
 
 
@@ -242,6 +253,11 @@ def train_figures(folder):
     return {"error_pct": error, "tau_ratio": ratio}
 
 
+def train_small_figures(folder):
+    error, ratio = train_error(folder / "train_small.txt", folder / "train_small_rest.txt")
+    return {"error_pct": error, "tau_ratio": ratio}
+
+
 def swing_figures(folder):
     """The decays at codes 1 and 15 alone, as the drawn core's configuration runs them."""
     return tau_figures(folder, (1, 15))
@@ -255,6 +271,7 @@ BENCHES = {
     "startup": startup_figures,
     "train_tt": train_tt_figures,
     "train": train_figures,
+    "train_small": train_small_figures,
 }
 
 
