@@ -254,3 +254,9 @@ the measured figures. R26 belongs to the inhibitory channel, which is not built 
      - Mixed trains sized per corner so that the membrane stays within 0.3 to 1.3 V, and a block
        row for the sinking output at 0.3 V. This belongs to maltau_ei, which is not built yet.
      - stands in ``signoff/pending`` with the inhibitory channel
+   * - R27
+     - Trains of 0.4 to 4 uA events missed the equation by 19.5 % of peak at slow_cold, because
+       maltau_gm's output mirror carried almost no current at rest.
+     - serious
+     - A standing current of about 0.4 uA through the output mirror, sunk again at isyn.
+     - row ``main_small_events`` (``benches/train_small.sp``) at every corner

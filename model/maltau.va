@@ -23,7 +23,8 @@ module maltau_model(vdd, vss, syn, vref, vint, isyn);
     // TRANSCONDUCTOR
     parameter real g_m = 4e-6 from [0:inf);
     parameter real i_rest = 0;                      // isyn at vint = vref
-    parameter real i_knee = 5e-9 from (0:inf);      // rounding of the one-sided output
+    parameter real i_stand = 0 from [0:inf);        // output mirror at rest, sunk again at isyn
+    parameter real i_knee = 5e-9 from (0:inf);      // rounding where the output mirror runs dry
 
     // SUPPLY
     parameter real i_supply = 360e-6 from [0:inf);  // from vdd besides isyn
@@ -47,12 +48,13 @@ module maltau_model(vdd, vss, syn, vref, vint, isyn);
 
         // TRANSCONDUCTOR
         // softplus, written in two halves so that neither exponent can overflow
-        drive = (i_rest + g_m * V(vint, vref)) / i_knee;
+        drive = (i_stand + i_rest + g_m * V(vint, vref)) / i_knee;
         if (drive > 0)
             soft = drive + ln(1 + exp(-drive));
         else
             soft = ln(1 + exp(drive));
         I(vdd, isyn) <+ i_knee * soft;
+        I(isyn, vss) <+ i_stand;
 
         // SUPPLY
         I(vdd, vss) <+ i_supply;

@@ -56,11 +56,25 @@ xmirrorc_out sum ncas mirror_tail_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1
 * Short devices keep the sum node fast, vdsat 0.12 V at 2.2 uA and slow_cold
 xdiode diode_drain sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout out_drain sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* A narrow diode cascode keeps the sum loop damped. It leaves the diode 20 to
-* 36 mV less VDS than the output device, which the measured INL includes.
-xdiodec sum casc diode_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A diode cascode narrower than the output's keeps the sum loop damped. It leaves
+* the diode 16 to 32 mV less VDS than the output device, which the measured INL
+* includes. Any narrower and the diode reaches triode at full scale with the
+* standing current, 1.62 V and low resistors.
+xdiodec sum casc diode_drain vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * vdsat 0.09 V at 2.2 uA and slow_cold
 xoutc isyn casc out_drain vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* STANDING CURRENT
+* Without it the mirror carries nothing at rest, and a small event starts in its
+* slow, low-gm knee. 0.37 to 0.46 uA is drawn from the sum node and sunk again
+* at isyn, so isyn stays linear down to that much below its rest.
+* 1.6 um at the tail_gate density, a copy on each side
+xstand_sum stand_sum tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xstand_out stand_out tail_gate vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* Cascodes hold both sinks at the same VDS whatever the membrane. Narrow ones
+* leave 18 mV above vdsat with the membrane at 0.3 V and fast_hot.
+xstandc_sum sum ncas stand_sum vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xstandc_out isyn ncas stand_out vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * OUTPUT CASCODE BIAS
 * The pcas line would leave the output source about 0.28 V at slow_cold, too much

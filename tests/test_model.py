@@ -180,6 +180,7 @@ def test_compose_replaces_the_cells(tmp_path):
 def test_parameter_figures_give_the_weight_per_charge():
     values = {"maltau_c_int": 3.2e-12, "maltau_offset": 1e-3, "maltau_gain": 500.0, "maltau_gm_ota": 600e-6,
               "maltau_i_supply": 360e-6, "maltau_g_m": 4e-6, "maltau_i_rest": 20e-9,
+              "maltau_i_stand": 480e-9,
               "maltau_c_s1": 20e-15, "maltau_c_s2": 41e-15, "maltau_c_s4": 82e-15, "maltau_c_s8": 166e-15}
     figures = model.parameter_figures(values, {})
     assert figures["weight_ua_per_pc"] == pytest.approx(1.25)
@@ -187,3 +188,4 @@ def test_parameter_figures_give_the_weight_per_charge():
     assert figures["c_s_code8_ff"] == pytest.approx(166)
     assert figures["supply_ua"] == pytest.approx(360)
     assert figures["i_rest_na"] == pytest.approx(20)
+    assert figures["i_stand_na"] == pytest.approx(480)

@@ -106,8 +106,13 @@ echo "margin_pair_mv = $&margin_pair_mv"
 echo "margin_tail_mv = $&margin_tail_mv"
 echo "margin_tail_cascode_mv = $&margin_cascode_mv"
 
-* SUPPLY CURRENT AT REST
+* STANDING CURRENT AT REST
 alter vmem dc=0.6
+op
+let standing_na = @m.xdut.xstand_out.msky130_fd_pr__nfet_01v8[id] * 1e9
+echo "standing_na = $&standing_na"
+
+* SUPPLY CURRENT AT REST
 tran 1n 3u
 let supply_ua = -1e6 * i(vdd_gm)[length(i(vdd_gm)) - 1]
 echo "supply_ua = $&supply_ua"

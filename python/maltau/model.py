@@ -227,6 +227,7 @@ def parameters(folder, cells):
     values = {"maltau_clock": 1 / core["period"], "maltau_c_int": core["c_int"], "maltau_offset": core["offset"],
               "maltau_gain": printed(ota_log, "ota_gain"), "maltau_gm_ota": printed(ota_log, "ota_gm_us") * 1e-6,
               "maltau_g_m": printed(gm_log, "gm_us") * 1e-6, "maltau_i_rest": printed(gm_log, "offset_na") * 1e-9,
+              "maltau_i_stand": printed(gm_log, "standing_na") * 1e-9,
               "maltau_i_supply": (printed(supply_log, "supply_ua") - printed(supply_log, "isyn_ua")) * 1e-6}
     for code, c_s in core["c_s"].items():
         values[f"maltau_c_s{code}"] = c_s
@@ -242,7 +243,7 @@ def parameter_figures(values, extra):
     figures.update(extra)
     figures.update({"ota_gain": values["maltau_gain"], "ota_gm_us": values["maltau_gm_ota"] * 1e6,
                     "supply_ua": values["maltau_i_supply"] * 1e6, "g_m_us": values["maltau_g_m"] * 1e6,
-                    "i_rest_na": values["maltau_i_rest"] * 1e9})
+                    "i_rest_na": values["maltau_i_rest"] * 1e9, "i_stand_na": values["maltau_i_stand"] * 1e9})
     # isyn step per charge of an event, G_m/C_int: uS over pF is uA per pC
     figures["weight_ua_per_pc"] = figures["g_m_us"] / figures["c_int_pf"]
     return figures

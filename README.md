@@ -32,7 +32,7 @@ The ports and their ranges are listed in the datasheet (doc/datasheet.md, Ports)
 ## Measurement
 
 - vint is strobed once per clock period, 1 ns before phi1 falls, so the switching steps do not bias the fit. tau comes from an exponential with a free rest level fitted to a whole decay. The local tau at 400 mV and 40 mV comes from the per-cycle ratio of the strobes within 25 % of that excursion, against a rest fitted to the tail of the decay.
-- The trains compare isyn, averaged over each clock period, with the equation whose gain, tau and baseline are fitted. The weight of each event is the charge that the synapse stand-in delivered. Periods within a pulse or the 30 ns after it are left out, and the error is the worst difference over the fitted peak.
+- The trains compare isyn, averaged over each clock period, with the equation whose gain, tau and baseline are fitted. The weight of each event is the charge that the synapse stand-in delivered. Periods within a pulse or the 30 ns after it are left out, and the error is the worst difference over the fitted peak. The train of small events reruns its deck without events and takes that run's isyn off period by period before the fit, because after the code change at 0.8 us the rest still settles by about a tenth of this train's peak.
 - The sum bench records a baseline without events, one event and the train, all from the same power-up, and compares the train with shifted copies of the single event.
 - The offset is the asymptote of the per-period means of vint over each code's last half tau (at least 8 periods), with the per-cycle ratio of the ideal leak, taken against the 0.4 V of the reference source. maltau_gm and the membrane see the mean, not the level at the strobe, which sits on the clock ripple and reads 5.8 to 7.2 mV higher at every code (offset bench of the signed-off circuit's CI run, 16 samples, extracted core), mostly from the phi1 lines, which couple 4.36 fF into vint in the extraction. The bench prints the strobed rest beside it, and that figure gates nothing.
 - The loop gain is found by Tian's method at the wire from the OTA output to the capacitor array, with the switches held in phi2 at code 15 and in phi1, and a bench-only 10 MOhm from vint to syn for the operating point. That wire is drawn as metal 1 under the resistor marker, and its resistance comes from a replica of its drawn width and length, because extraction renumbers it.
@@ -61,7 +61,7 @@ The figures below come from the last `.ci/run` in a fresh clone (`make test`, so
 
 The rest offset of the integrator has a mean of -0.5 to +2.0 mV and a sigma of 2.9 to 3.9 mV over the 16 samples. The strobed rest, which gates nothing, reads 15.8 to 19.1 mV as \|mean\| + 3 sigma. The drawn core has 1488 fF of extracted wiring and an area of 22,597 um², and it passes DRC (KLayout deck and Magic's full rules) and LVS (318 devices, 29 ports).
 
-The transconductor has an untrimmed offset of its own. Over 16 mismatch samples at tt (benches/blocks/gm_match.sp, schematic, outside CI) the rest current of isyn has a mean of 132 nA and a sigma of 261 nA as extrapolated from its DC line, and in 5 of the 16 samples the output is cut off at rest. That is about 65 mV of input-referred offset at 4 uS, and up to about 200 mV at 3 sigma, so a -1 sigma die gives no isyn until vint has risen about 65 mV and loses every event under about half the maximum weight. The offset trim is not in the product yet. A cut of maltau_gm with degenerated mirror and folding sources (114 nA of sigma) and a six-bit trim of 25 nA steps met its block figures but missed the train row at slow_cold, and the failure notes give the attempt.
+The transconductor has an untrimmed offset of its own. Its output mirror carries a standing current of 0.37 to 0.46 uA that is sunk again at isyn, so isyn is linear through its rest and down to that current below it. Over 16 mismatch samples at tt (benches/blocks/gm_match.sp, schematic, outside CI) the rest current of isyn has a mean of -77 nA and a sigma of 249 nA as extrapolated from its DC line, about 64 mV of input-referred offset at 3.9 uS and up to about 190 mV at 3 sigma. A die whose rest current lies below zero sinks that current from the membrane at rest, and in 2 of the 16 samples it lies more than the standing current below zero, so the output is cut off at rest until vint has risen about 50 mV. The offset trim is not in the product yet. A cut of maltau_gm with degenerated mirror and folding sources (114 nA of sigma) and a six-bit trim of 25 nA steps met its block figures but missed the train row at slow_cold, and the failure notes give the attempt.
 
 ![isyn against the equation](doc/train_tt.png)
 

@@ -12,7 +12,7 @@ where q_f is the charge of event f, C_int the 3.2 pF integrating capacitor, f th
 - The leak is a stray-insensitive switched-capacitor resistor between vint and syn. In phi1 both plates of every active bank unit are reset to vref, and in phi2 the units sit between vint and syn, where they take a share C_s/(C_int + C_s) of the excursion of vint. The excursion therefore falls by the ratio C_int/(C_int + C_s) in each period, which gives tau = T/ln(1 + C_s/C_int). That is within 0.3 % of C_int/(f C_s) at code 1 and 4.6 % longer at code 15.
 - C_s is code times 20 fF, from a 4-bit bank of 1, 2, 4 and 8 units. The code is latched while phi1 is asserted, so a change takes effect at a clock edge and never in the middle of a transfer.
 - maltau_clkgen makes the two non-overlapping phases and their early copies from the clock. The top plate of each unit faces syn and vref, and its switches open first, on the early phases. The bottom-plate switches to vint and vref open later, when the top plate already floats, so their channel charge has no path into syn.
-- maltau_gm is a source-degenerated transconductor with res_high_po. It sources isyn = G_m (vint - vref) plus a small rest current into the membrane, and on a nominal die its output is cut off a few millivolts below vref. Over mismatch that point moves by about 65 mV (one sigma), see Offsets.
+- maltau_gm is a source-degenerated transconductor with res_high_po. It sources isyn = G_m (vint - vref) plus a small rest current into the membrane. Its output mirror carries a standing current of 0.37 to 0.46 uA, which a matched sink takes off again at isyn, so the output stays linear and fast through its rest and sinks up to that current when vint is below vref. Over mismatch the rest current has a sigma of about 250 nA, see Offsets.
 - maltau_bias is a cascode mirror of the 5 uA reference with a start-up circuit, and feeds every block.
 
 maltau_core holds the OTA, C_int and the bank and is drawn and extracted. The bias mirror, the clock generator and the transconductor are schematics.
@@ -30,7 +30,7 @@ maltau_core holds the OTA, C_int and the bank and is drawn and extracted. The bi
 | clk | input | 12.5 to 100 MHz, 45 to 55 % duty, 0.2 ns edges through 500 Ohm |
 | code_0 to code_3 | static input | leak code 1 to 15 at vdd levels, latched while phi1 is asserted |
 | vint | output | integrator voltage, linear from 0.4 to 0.9 V, functional to 1.0 V, 50 fF external at most |
-| isyn | current output | 0 to 2 uA into the membrane at 0.3 to 1.3 V, about 4 uS |
+| isyn | current output | 0 to 2 uA into the membrane at 0.3 to 1.3 V, about 4 uS; below vref it sinks up to 0.37 to 0.46 uA |
 
 ## Electrical characteristics
 
@@ -78,7 +78,7 @@ The integrator's rest offset is untrimmed. Over 16 mismatch samples at tt (offse
 
 ![offset distribution](offsets.png)
 
-The transconductor's offset is larger and is the first target of the trim. Over 16 samples at tt (gm_match) the rest current of isyn has a mean of 132 nA and a sigma of 261 nA, about 65 mV of vint at 4 uS and up to about 200 mV at 3 sigma. In 5 of the 16 samples the output is cut off at rest. A -1 sigma die gives no isyn until vint has risen about 65 mV, so every event under about half the maximum weight is lost, and a +2 sigma die puts about a third of full scale into the membrane at rest. The offset trim that removes it was simulated on a degenerated cut of maltau_gm but is not in the product yet (doc/failures.md, Degenerated transconductor with trim missed the train row).
+The transconductor's offset is larger and is the first target of the trim. Over 16 samples at tt (gm_match) the rest current of isyn has a mean of -77 nA and a sigma of 249 nA, about 64 mV of vint at 3.9 uS and up to about 190 mV at 3 sigma. A die below zero sinks its rest current from the membrane, down to the standing current of the output mirror, and a die further below is cut off at rest (2 of the 16 samples, about 50 mV of vint short of turning on). A +2 sigma die puts about a fifth of full scale into the membrane at rest. The offset trim that removes it was simulated on a degenerated cut of maltau_gm but is not in the product yet (doc/failures.md, Degenerated transconductor with trim missed the train row).
 
 ## Start-up
 
@@ -98,7 +98,7 @@ model/maltau.va is a continuous Verilog-A model of the top cell, compiled with O
 
     C_int d(vint - syn)/dt = i_event - g_leak (vint - syn),    g_leak = f C_int ln(1 + C_s/C_int)
     i_ota = (g_ota / A) (vref + offset + A (vref + offset - syn) - vint)
-    isyn = softplus(i_rest + G_m (vint - vref)) from vdd
+    isyn = softplus(i_stand + i_rest + G_m (vint - vref)) - i_stand
     i(vdd) = i_supply
 
 Here i_event is the current that the synapse sinks from syn, and i_ota is the current that the OTA drives into vint, with gain A and input transconductance g_ota. C_s is the sum of the four bits' capacitances that the code selects. The averaged conductance keeps the per-cycle law, so the model's tau is T/ln(1 + C_s/C_int) and not C_int/(f C_s). OpenVAF has no events, so the clock frequency and the code are parameters and the clk and code pins are only loads.
@@ -110,7 +110,7 @@ The model bench (`signoff sim signoff/maltau.toml model`, part of CI) takes ever
 - offset is the period mean of vint above vref at rest, from the same run;
 - the OTA's gain and input transconductance come from a DC run of the OTA inside the core;
 - the supply current comes from a 1 us run of the whole cell at code 15 and 100 MHz, with isyn left out;
-- G_m and the rest current come from a DC sweep of maltau_gm (gm_dc).
+- G_m, the rest current and the standing current i_stand of the output mirror come from a DC sweep and an operating point of maltau_gm (gm_dc).
 
 The figures below come from the model bench of the last `.ci/run` in a fresh clone, with the extracted core, and match the runs of `signoff sim signoff/maltau.toml model` at each corner made while designing.
 
@@ -208,9 +208,9 @@ The decay, sum and offset plots were drawn by `make plots` (python/maltau/plot.p
 ## Known limits
 
 - The noise estimate misses the stretch limit of 200 uV at every corner, by 6 to 29 %.
-- The transconductor's rest current has a sigma of 261 nA against the 40 nA of the design review, and cuts the output off at rest in about a third of the samples. This is the first target of the trim, and a fix needs a new topology.
+- The transconductor's rest current has a sigma of 249 nA against the 40 nA of the design review, so at 3 sigma the membrane sees up to about 0.67 uA at rest, and 2 of 16 samples are cut off at rest. This is the first target of the trim, and a fix needs a new topology.
 - G_m follows res_high_po and spreads from 3.27 to 4.85 uS over the corners and crossings, so a full-scale vint of 0.9 V gives up to 2.44 uA against the 2 uA of the port table. The equation check fits the gain, so no row sees it.
-- From zero current the transconductor takes 14 to 18 ns to settle to 1 %, so the first period after an event at rest lies below the equation.
+- The transconductor settles to 1 % within 5.9 to 8.0 ns of a step up from rest and 5.9 to 6.9 ns from mid scale (gm_step), so the first period after an event, which the trains blank, lies slightly below the equation. A die whose offset cuts its output off at rest still starts its events from zero current.
 - syn dips 70 to 75 mV below vref under one 40 uA event and 86 to 99 mV under the overload burst, which the OTA's input pair needs to steer the current. The step of vint still holds the charge within 0.2 %.
 - Start-up at code 1 takes 4.3 to 4.7 us, against 2 us for the startup row at code 15.
 - tau at code 15 is 4 to 4.5 % longer than C_int/(f C_s), mostly the per-cycle law, within the 12 % of the specification.

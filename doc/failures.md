@@ -70,9 +70,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Fix: the offset is now the asymptote of the per-period means, with the strobed rest printed beside it. With 16 samples at tt every code meets its row, from 7.8 mV (code 11) to 12.5 mV (code 1) as |mean| + 3 sigma, with a sigma of 2.4 to 3.6 mV. The strobed figures of the same run are 3 to 5 mV higher (offset bench, `signoff sim` at tt with 16 samples, schematic without the estimated wire loads of the drawn core). The separate reset node for the bank was therefore not put into the schematic.
 
 ## Transconductor slow out of zero current
-- Seen: in the 100 MHz, code 15 train of main_typical the isyn averages of the first one or two periods after an event lie below the fitted equation, and before the first event isyn sits at 0 against a fitted baseline of about 20 nA (doc/train_tt.png).
-- Cause: at rest the output mirror of maltau_gm carries no current, and from there its 1 % settling takes 14 to 18 ns (gm_step), against about 5 ns from mid scale.
-- Not fixed. The row is met with 2.84 % of peak at tt, and the 30 ns blanking after each pulse hides most of it. A small standing current in the output mirror, subtracted at the output, is the fix to try.
+- Seen: in the 100 MHz, code 15 train of main_typical the isyn averages of the first one or two periods after an event lay below the fitted equation, and before the first event isyn sat at 0 against a fitted baseline of about 20 nA. The 30 ns blanking hid most of it, and the row was met. A train of small events then failed: the main_corners train with every weight a tenth (0.4 to 4 uA), with the isyn of the same run without events taken off, read 19.49 % of peak at slow_cold, 2.56 % at tt and 0.65 % at fast_hot against 5 % (train_small bench, `signoff sim`, extracted core). vint followed the equation in the same runs, so the error was maltau_gm's.
+- Cause: at rest the output mirror of maltau_gm carried only 5 to 29 nA (gm_dc), so a small event started in the knee of the transfer, where the incremental G_m and the speed are both low. The 1 % settling of a step up from rest took 13.7 to 16.1 ns (gm_step) against about 6 ns from mid scale. The main_corners train is made of 10 to 40 uA events with one of 2 uA, and its peak comes from the large ones, so no train bench saw it.
+- Fix: a standing current of 0.37 to 0.46 uA drawn from the sum node and sunk again at isyn by two matched sinks on the tail_gate line, each under an ncas cascode. With the wider diode cascode below, the 1 % settling up from rest is 5.9 to 8.0 ns (gm_step) and the small-event train reads 0.63, 0.08 and 0.47 % of peak at tt, slow_cold and fast_hot (train_small, `signoff sim`, extracted core).
+- Met on the way: sinks without cascodes let the membrane move isyn by 2.8 % of full scale between 0.3 and 1.3 V (gm_dc), because the isyn sink sees the membrane on its drain. Cascodes of W=1.6 L=0.5 left 4 mV above vdsat with the membrane at 0.3 V at fast_hot, and W=0.8 L=0.5 leaves 18 mV. At crossing A (ss, 1.62 V, 0 C, resistors low) the extra current took the output diode into triode at full scale, 1.48 % INL against 0.98 % before. The diode cascode went from W=2 to W=3, which gives 0.53 % there and 0.14 to 0.17 % at the three corners, at 0.4 ns more settling from mid scale at slow_cold (6.85 ns). W=4 gave 0.23 % at A but 7.1 ns.
+- The transconductor's offset is unchanged in kind. Below its rest isyn now sinks up to the standing current from the membrane, and a die whose rest current lies further below zero is still cut off at rest (2 of 16 samples, gm_match).
 
 ## Transconductor rest current over mismatch
 - Seen: over 16 mismatch samples at tt (gm_match, one deck with 16 copies of maltau_gm, each with its own bias and membrane, seed 1) the rest current of isyn ran from 0.003 nA to 1.13 uA, with a mean of 175 nA and a sigma of 289 nA (327 nA from the DC line extrapolated to rest). In 6 of the 16 samples the output was cut off at rest, so a 1.25 mV step of vint gave no isyn. The design review asks for 40 nA.
@@ -82,6 +84,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Attempt 3: a replica of the input side biasing the folding gates, a single-ended output and half the degeneration, so that no mirror carries the signal. 20.6 nA, but 44 ns of settling at slow_cold, a start-up of about 1.5 us, and no rejection of disturbances on ncas. Not taken.
 - Went in: the mirror at 1.2/0.8 um (gm/ID 12 rather than 17) and the folding cascodes at 4.8/0.5 um, which load the sum and mirror nodes less. Sigma 261 nA (209 nA of the plain rest current), mean 132 nA, 5 of 16 samples cut off, settling 6.5, 5.8 and 6.6 ns at tt, slow_cold and fast_hot against 4.8, 6.5 and 6.5 ns before, so the slowest corner is unchanged (gm_match and gm_step, schematic). gm_dc at slow_cold keeps 62 mV on the tails, 0.52 % INL and 1.76 uA at vint = 0.9 V.
 - Not fixed. The 40 nA of the design review needs the reference current taken out of the signal path, a change of the block's topology. The rest current stands as the transconductor's offset in the README and in signoff/pending.
+- With the standing current of the output mirror (previous entry) the same seed gives a sigma of 249 nA extrapolated from the DC line (202 nA of the plain rest current) and a mean of -77 nA, and 2 of 16 samples are cut off at rest, those more than the standing current below zero (gm_match, schematic). The added devices take draws of their own, so the samples are not those of the run before and the two sigmas are not a like-for-like comparison.
 
 ## Bank top-plate stray in the first drawn core
 - Seen: the first drawn maltau_core kept the bank in the centre column of the array and routed both plates of every unit through two shielded channels to a row of switch cells below the array. Extraction gave 11.5 to 33 fF on each top plate (319 fF in all) and 17 to 46 fF on each bottom plate, against the 20 % of a unit (4 fF) that the bank's stray budget allows on a top plate. The nominal rest offset grew by about 1 mV a code, from 0.3 mV at code 1 to 17.4 mV at code 15 (offset bench at tt without mismatch, extracted core), and the 16-sample offset rows failed at codes 3 to 15 with up to 27.7 mV.
