@@ -53,9 +53,10 @@ The figures below come from the last `.ci/run` in a fresh clone (`make test`, so
 | phase_margin (deg) | ≥ 60 | 73.4 | 79.5 | 63.0 | met |
 | startup (us) | ≤ 2 | 1.02 | 1.13 | 0.91 | met |
 | offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.3 (code 4) to 12.0 (code 3) | | | met |
-| power (uW) | ≤ 800 | 667 | | | met |
-| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 1.02 | | | met |
-| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 0.78 | 0.48 | 1.87 | met |
+| power (uW) | ≤ 800 | 668 | | | met |
+| main_typical, trains at 12.5 MHz code 1 and 100 MHz code 15 (% of peak) | ≤ 5 | 0.71 | | | met |
+| main_corners, train at 100 MHz code 4 (% of peak) | ≤ 5 | 0.40 | 0.38 | 1.64 | met |
+| main_small_events, the same train with every weight a tenth, the project's own row (% of peak) | ≤ 5 | 0.63 | 0.08 | 0.47 | met |
 | model_tau, model against transistors at codes 1, 4 and 15 (%) | ≤ 5 | 0.26 | 0.29 | 0.72 | met |
 | noise, estimate from .noise (uV) | ≤ 200, stretch | 224 | 213 | 257 | missed, gates nothing |
 
@@ -86,7 +87,7 @@ tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the 
 
 ## Run time
 
-Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time. The transient decks run with `.options klu`, which matched the default solver's figures at tt. `.ci/run` took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included.
+The last `.ci/run` (fresh clone, empty HOME) passed in 3569 s of wall time and 397 CPU minutes on a machine whose one-thread runs take about 2.4 to 3 times as long as on the machine of the table below (power alone 80 s against 33 s), so the table's seconds are from the earlier run and scale by that factor here. Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time. The transient decks run with `.options klu`, which matched the default solver's figures at tt. `.ci/run` took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included.
 
 | Bench | Configuration | Clock periods | Runs | Seconds a run |
 |---|---|---|---|---|

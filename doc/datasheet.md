@@ -50,21 +50,24 @@ Minimum and maximum are taken over the three corners of the specification (tt at
 | | code 15 | 0.35 | 1.71 | 1.71 | % | CI, tau, extracted core |
 | tau, 12.5 to 100 MHz | codes 1 to 15 | -1.69 | -1.38 to 2.92 | 3.07 | % against C_int/(f C_s) | sweep-tau, model |
 | Summed events against their linear sum | to 500 mV, 1.62 V, 0 C | 0.12 | 0.14 | 0.17 | % of peak | CI, sum, extracted core |
-| isyn against the equation | trains at 100 MHz code 4 | 0.48 | 0.78 | 1.87 | % of peak | CI, train, extracted core |
-| | trains at 12.5 MHz code 1 and 100 MHz code 15 | | 1.02 | | % of peak | CI, train_tt, extracted core |
+| isyn against the equation | trains at 100 MHz code 4 | 0.38 | 0.40 | 1.64 | % of peak | CI, train, extracted core |
+| | the same train, events of 0.4 to 4 uA | 0.08 | 0.63 | 0.63 | % of peak | CI, train_small, extracted core |
+| | trains at 12.5 MHz code 1 and 100 MHz code 15 | | 0.71 | | % of peak | CI, train_tt, extracted core |
 | C_int | | 2.761 | 3.279 | 3.864 | pF | model bench, extracted core |
 | C_s of bit 0, from the charge per cycle | code 1 | 17.36 | 20.64 | 24.27 | fF | model bench, extracted core |
 | Integrator phase margin | full bank, transconductor load | 63.0 | 73.4 | 79.5 | deg | CI, loop, extracted core |
 | OTA DC gain | vint = 0.4 V | 51.0 | 54.5 | 55.6 | dB | blocks, ota_dc, and crossings |
 | Rest of vint above vref, no mismatch | period mean, mean of codes 1, 2, 4 and 8 | | 0.43 | | mV | model bench at tt, extracted core |
 | Rest offset of vint, \|mean\| + 3 sigma | every code, 16 samples at tt | 9.3 | | 12.0 | mV | CI, offset, extracted core |
-| G_m of maltau_gm | | 3.27 | 3.89 | 4.85 | uS | model bench and crossings, gm_dc, schematic |
+| G_m of maltau_gm | | 3.23 | 3.88 | 4.69 | uS | model bench and crossings, gm_dc, schematic |
 | Weight of an event at isyn, G_m/C_int | three corners | 0.913 | 1.185 | 1.555 | uA per pC | model bench, extracted core and gm_dc |
-| isyn at rest, no mismatch | vint = vref | 5.0 | 14.6 | 28.7 | nA | model bench, gm_dc, schematic |
-| isyn at rest over mismatch | 16 samples at tt | | mean 132, sigma 261 | | nA | blocks, gm_match, schematic |
+| isyn at rest, no mismatch | vint = vref | -3.6 | 9.2 | 24.4 | nA | model bench, gm_dc, schematic |
+| isyn at rest over mismatch | 16 samples at tt | | mean -77, sigma 249 | | nA | blocks, gm_match, schematic |
+| Standing current of the output mirror | | 374 | 413 | 460 | nA | model bench, gm_dc, schematic |
+| isyn settling to 1 % | 100 mV step up from rest, and from mid scale | 5.9, 5.9 | 5.9, 6.2 | 8.0, 6.9 | ns | blocks, gm_step, schematic |
 | Start-up, supply ramp of 1 us to vint within 15 mV | code 15 | 0.91 | 1.02 | 1.13 | us | CI, startup, extracted core |
 | | code 1 | 4.31 | 4.58 | 4.69 | us | sweep-startup, extracted core |
-| Power | 1.8 V, 27 C, code 15 | | 667 | | uW | CI, power, extracted core |
+| Power | 1.8 V, 27 C, code 15 | | 668 | | uW | CI, power, extracted core |
 | Integrated vint noise, estimate from .noise | switches held in phi2 | 213 | 224 | 257 | uV rms | CI, noise, extracted core |
 | Non-overlap of the clock phases | 45 to 55 % duty | 0.29 | | 0.81 | ns | crossings, clkgen_timing, schematic |
 | Model tau against the transistors | codes 1, 4 and 15 | -0.72 | -0.26 | +0.04 | % | model bench, model and extracted core |
@@ -86,7 +89,7 @@ The bias mirror starts from its own start-up circuit, and the OTA then holds syn
 
 ## Power
 
-maltau draws 370 uA from 1.8 V at tt, 100 MHz and code 15, which is 667 uW against the 800 uW of the specification (power, CI). The power bench measures the total only.
+maltau draws 371 uA from 1.8 V at tt, 100 MHz and code 15, which is 668 uW against the 800 uW of the specification (power, CI). The power bench measures the total only.
 
 ## Noise
 
@@ -130,7 +133,7 @@ It then runs the tau bench on the model and on the transistors and compares the 
 
 The specification allows 5 %. What remains is mostly at code 15, where the four bits measured alone give 0.3 to 0.9 % more C_s than the code-15 decay shows. We have not isolated why; the OTA settling with all 15 units switched at once and the lower level of the charge-per-cycle run (about 95 mV against decays from 400 mV) are the likely causes. The model does not show the clock ripple, the dip of syn under an event, the transconductor's settling, noise or switch leakage, and its tau scales exactly as 1/f.
 
-The weight of an event at the output, G_m q/C_int, follows both G_m and C_int. Over the three corners it runs from 0.913 to 1.555 uA per pC, -23 to +31 % against tt. G_m alone spreads from 3.27 to 4.85 uS over the corners and crossings (gm_dc, doc/crossings.md), so with the MIM corners the weight can spread by about -31 to +44 %. No row sees it, because the train benches fit their gain.
+The weight of an event at the output, G_m q/C_int, follows both G_m and C_int. Over the three corners it runs from 0.913 to 1.555 uA per pC, -23 to +31 % against tt. G_m alone spreads from 3.23 to 4.69 uS over the corners and crossings (gm_dc, doc/crossings.md), so with the MIM corners the weight can spread by about -31 to +44 %. No row sees it, because the train benches fit their gain.
 
 ## Leakage into syn
 
@@ -209,7 +212,7 @@ The decay, sum and offset plots were drawn by `make plots` (python/maltau/plot.p
 
 - The noise estimate misses the stretch limit of 200 uV at every corner, by 6 to 29 %.
 - The transconductor's rest current has a sigma of 249 nA against the 40 nA of the design review, so at 3 sigma the membrane sees up to about 0.67 uA at rest, and 2 of 16 samples are cut off at rest. This is the first target of the trim, and a fix needs a new topology.
-- G_m follows res_high_po and spreads from 3.27 to 4.85 uS over the corners and crossings, so a full-scale vint of 0.9 V gives up to 2.44 uA against the 2 uA of the port table. The equation check fits the gain, so no row sees it.
+- G_m follows res_high_po and spreads from 3.23 to 4.69 uS over the corners and crossings, so a full-scale vint of 0.9 V gives up to 2.35 uA against the 2 uA of the port table. The equation check fits the gain, so no row sees it.
 - The transconductor settles to 1 % within 5.9 to 8.0 ns of a step up from rest and 5.9 to 6.9 ns from mid scale (gm_step), so the first period after an event, which the trains blank, lies slightly below the equation. A die whose offset cuts its output off at rest still starts its events from zero current.
 - syn dips 70 to 75 mV below vref under one 40 uA event and 86 to 99 mV under the overload burst, which the OTA's input pair needs to steer the current. The step of vint still holds the charge within 0.2 %.
 - Start-up at code 1 takes 4.3 to 4.7 us, against 2 us for the startup row at code 15.
