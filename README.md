@@ -87,7 +87,7 @@ tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the 
 
 ## Run time
 
-The last `.ci/run` (fresh clone, empty HOME) passed in 3569 s of wall time and 397 CPU minutes on a machine whose one-thread runs take about 2.4 to 3 times as long as on the machine of the table below (power alone 80 s against 33 s), so the table's seconds are from the earlier run and scale by that factor here. Wall time of each one-thread ngspice run in the same `.ci/run`, from its deck to its log, which is close to its CPU time. The transient decks run with `.options klu`, which matched the default solver's figures at tt. `.ci/run` took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included.
+The table gives the wall time of each one-thread ngspice run, from its deck to its log, which is close to its CPU time. Except for train_small it comes from an earlier `.ci/run` of the same benches, which took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included. The last `.ci/run`, from which the results above come, ran on a machine whose one-thread runs take about 2.4 to 3 times as long (power alone 80 s against 33 s) and took 3569 s and 397 CPU minutes, so on that machine CI misses its aim of 30 minutes and 180 CPU minutes. The transient decks run with `.options klu`, which matched the default solver's figures at tt.
 
 | Bench | Configuration | Clock periods | Runs | Seconds a run |
 |---|---|---|---|---|
@@ -101,6 +101,7 @@ The last `.ci/run` (fresh clone, empty HOME) passed in 3569 s of wall time and 3
 | startup | maltau | 300 | 3 | 100 to 112 |
 | train_tt | maltau | 80 + 300 at 12.5 MHz, then 280 | 1 | 389 |
 | train | maltau | 300 | 3 | 118 to 128 |
+| train_small | maltau | 300, twice | 3 | 651 to 769, in the last run on the slower machine |
 | noise | maltau | AC | 3 | 5 to 8 |
 
 The spec check of signoff/maltau.toml took 1136 s on seven cores and its two circuit faults 34 s more. That of signoff/maltau_core.toml took 774 s on one core, with DRC, LVS and extraction of the core in about 35 s and its two layout faults in 5 s.

@@ -60,7 +60,7 @@ Minimum and maximum are taken over the three corners of the specification (tt at
 | Rest of vint above vref, no mismatch | period mean, mean of codes 1, 2, 4 and 8 | | 0.43 | | mV | model bench at tt, extracted core |
 | Rest offset of vint, \|mean\| + 3 sigma | every code, 16 samples at tt | 9.3 | | 12.0 | mV | CI, offset, extracted core |
 | G_m of maltau_gm | | 3.23 | 3.88 | 4.69 | uS | model bench and crossings, gm_dc, schematic |
-| Weight of an event at isyn, G_m/C_int | three corners | 0.913 | 1.185 | 1.555 | uA per pC | model bench, extracted core and gm_dc |
+| Weight of an event at isyn, G_m/C_int | three corners | 0.912 | 1.183 | 1.551 | uA per pC | model bench, extracted core and gm_dc |
 | isyn at rest, no mismatch | vint = vref | -3.6 | 9.2 | 24.4 | nA | model bench, gm_dc, schematic |
 | isyn at rest over mismatch | 16 samples at tt | | mean -77, sigma 249 | | nA | blocks, gm_match, schematic |
 | Standing current of the output mirror | | 374 | 413 | 460 | nA | model bench, gm_dc, schematic |
@@ -115,13 +115,13 @@ The model bench (`signoff sim signoff/maltau.toml model`, part of CI) takes ever
 - the supply current comes from a 1 us run of the whole cell at code 15 and 100 MHz, with isyn left out;
 - G_m, the rest current and the standing current i_stand of the output mirror come from a DC sweep and an operating point of maltau_gm (gm_dc).
 
-The figures below come from the model bench of the last `.ci/run` in a fresh clone, with the extracted core, and match the runs of `signoff sim signoff/maltau.toml model` at each corner made while designing.
+The figures below come from the model bench of the last `.ci/run` in a fresh clone, with the extracted core.
 
 | Corner | C_int (pF) | C_s of bits 1, 2, 4, 8 (fF) | OTA gain | OTA gm (uS) | Supply (uA) | G_m (uS) | G_m/C_int (uA per pC) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.279 | 20.64, 41.17, 82.41, 165.86 | 532 | 617 | 360 | 3.89 | 1.185 |
-| slow_cold | 3.864 | 24.27, 48.55, 97.26, 194.93 | 607 | 663 | 348 | 3.53 | 0.913 |
-| fast_hot | 2.761 | 17.36, 34.57, 69.52, 140.00 | 364 | 547 | 380 | 4.29 | 1.555 |
+| tt | 3.279 | 20.64, 41.17, 82.41, 165.86 | 532 | 617 | 361 | 3.88 | 1.183 |
+| slow_cold | 3.864 | 24.27, 48.55, 97.26, 194.93 | 607 | 663 | 349 | 3.52 | 0.912 |
+| fast_hot | 2.761 | 17.36, 34.57, 69.52, 140.00 | 364 | 547 | 381 | 4.28 | 1.551 |
 
 It then runs the tau bench on the model and on the transistors and compares the fitted tau at codes 1, 4 and 15.
 
@@ -133,7 +133,7 @@ It then runs the tau bench on the model and on the transistors and compares the 
 
 The specification allows 5 %. What remains is mostly at code 15, where the four bits measured alone give 0.3 to 0.9 % more C_s than the code-15 decay shows. We have not isolated why; the OTA settling with all 15 units switched at once and the lower level of the charge-per-cycle run (about 95 mV against decays from 400 mV) are the likely causes. The model does not show the clock ripple, the dip of syn under an event, the transconductor's settling, noise or switch leakage, and its tau scales exactly as 1/f.
 
-The weight of an event at the output, G_m q/C_int, follows both G_m and C_int. Over the three corners it runs from 0.913 to 1.555 uA per pC, -23 to +31 % against tt. G_m alone spreads from 3.23 to 4.69 uS over the corners and crossings (gm_dc, doc/crossings.md), so with the MIM corners the weight can spread by about -31 to +44 %. No row sees it, because the train benches fit their gain.
+The weight of an event at the output, G_m q/C_int, follows both G_m and C_int. Over the three corners it runs from 0.912 to 1.551 uA per pC, -23 to +31 % against tt. G_m alone spreads from 3.23 to 4.69 uS over the corners and crossings (gm_dc, doc/crossings.md), so with the MIM corners the weight can spread by about -29 to +44 %. No row sees it, because the train benches fit their gain.
 
 ## Leakage into syn
 
@@ -162,7 +162,7 @@ These make targets run outside CI, and their results are recorded here, failures
 | slow_cold | 12.64 | 0.1099 | -1.23 to +3.07 % |
 | fast_hot | 12.58 | 0.1095 | -1.69 to +2.62 % |
 
-The spread against the nominal law comes from the per-cycle law at high codes and from the extracted ratio C_int/C_s of a unit, which is 1.6 to 2.1 % below 160. The transistor points at codes 1, 4 and 15 lie within 1.82 % of the model (fast_hot, code 15). Only 100 MHz was run on transistors here. At 12.5 MHz the one transistor figure is the code 1 train of main_typical, which fits the equation within 1.02 % of peak.
+The spread against the nominal law comes from the per-cycle law at high codes and from the extracted ratio C_int/C_s of a unit, which is 1.6 to 2.1 % below 160. The transistor points at codes 1, 4 and 15 lie within 1.82 % of the model (fast_hot, code 15). Only 100 MHz was run on transistors here. At 12.5 MHz the one transistor figure is the code 1 train of main_typical, which fits the equation within 0.71 % of peak (CI, train_tt, extracted core).
 
 ![tau against code and clock](tau_clock.png)
 
