@@ -9,7 +9,11 @@ cx x 0 {cx}
 g2 0 a x 0 1m
 ro a 0 100k
 co a 0 2p
-rwire a b 7
+* the break wire and its replica change by 0.4 %/K, so away from 27 C the wire is
+* not its nominal 7 Ohm
+rwire a b 7 tc1=4m
+rreplica replica 0 7 tc1=4m
+vreplica replica 0 0
 cint b syn 3.2p
 cload b 0 0.15p
 cline syn 0 1p
@@ -18,10 +22,23 @@ iseries a b dc 0 ac 0
 ishunt 0 b dc 0 ac 0
 .control
 set num_threads=1
-foreach second_pole 0.01p 0.3p
-  alterparam cx=$second_pole
+* cases: a second pole far out and one near the crossover at 27 C, and the far one at 85 C
+foreach case 1 2 3
+  if $case = 1
+    alterparam cx=0.01p
+    set run_temp = 27
+  end
+  if $case = 2
+    alterparam cx=0.3p
+    set run_temp = 27
+  end
+  if $case = 3
+    alterparam cx=0.01p
+    set run_temp = 85
+  end
   alterparam brk=1
   reset
+  option temp=$run_temp
   ac dec 40 1k 10g
   let direct = -v(syn)
   let direct_db = db(direct)
@@ -32,6 +49,10 @@ foreach second_pole 0.01p 0.3p
   echo "direct_margin_deg = $&direct_margin"
   alterparam brk=0
   reset
+  option temp=$run_temp
+  op
+  let resistance = @rreplica[resistance]
+  set wire_ohm = "$&resistance"
   alter iseries acmag=1
   alter ishunt acmag=0
   ac dec 40 1k 10g
@@ -39,7 +60,6 @@ foreach second_pole 0.01p 0.3p
   alter iseries acmag=0
   alter ishunt acmag=1
   ac dec 40 1k 10g
-  set wire_ohm = 7
   set load_node = b
   set driver_node = a
   source benches/loop_gain.ngs
