@@ -34,10 +34,11 @@ rdc xh.vint xh.syn 10meg
 * series voltage R * i of Tian's voltage injection; the second source injects
 * Tian's current into vint.
 * Extraction renumbers the drawn wire, so R is read from a replica of its drawn
-* width and length, which follows the corner and temperature as the wire does.
+* width and length: 1 A of AC through it gives R at the run's corner and temperature
+* in every AC run (the instance parameter would give R at 27 C).
 .param break_width=1 break_length=2.5
 rbreak_replica replica 0 sky130_fd_pr__res_generic_m1 w={break_width} l={break_length}
-vreplica replica 0 0
+ireplica 0 replica dc 0 ac 1
 iseries xh.xdut.xcore.ota_out xh.vint dc 0 ac 0
 ishunt 0 xh.vint dc 0 ac 0
 
@@ -67,8 +68,6 @@ while held < 2
       quit 1
     end
   end
-  let resistance = @rbreak_replica[resistance]
-  set wire_ohm = "$&resistance"
 
   alter iseries acmag=1
   alter ishunt acmag=0
@@ -79,6 +78,7 @@ while held < 2
   ac dec 40 1k 10g
   set load_node = xh.vint
   set driver_node = xh.xdut.xcore.ota_out
+  set replica_node = replica
   source benches/loop_gain.ngs
   if held = 0
     echo "pm_phi2_deg = $&margin"

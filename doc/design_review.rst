@@ -260,3 +260,9 @@ the measured figures. R26 belongs to the inhibitory channel, which is not built 
      - serious
      - A standing current of about 0.4 uA through the output mirror, sunk again at isyn.
      - row ``main_small_events`` (``benches/train_small.sp``) at every corner
+   * - R28
+     - The loop bench read the break wire at 27 C: 79.5 and 63.0 degrees of phase margin at
+       slow_cold and fast_hot, not 73.3 and 73.4.
+     - serious
+     - The script reads the replica in each AC run.
+     - ``tests/test_loop_gain.py``; row ``phase_margin``

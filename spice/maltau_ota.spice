@@ -35,8 +35,8 @@ xmca mg pcas ma vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=
 xmcb out pcas mb vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * COMPENSATION
-* 200 fF on the output lowers the loop crossover from 48 to 44 MHz at fast_hot, which
-* brings the phase margin there from 60 to 62 degrees.
+* 200 fF on the output lowers the loop crossover at fast_hot from 47 to 41 MHz, which
+* raises the phase margin there from 69.5 to 72.0 degrees (loop bench, schematic core).
 xcomp0 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcomp1 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 xcomp2 out vss sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01

@@ -10,10 +10,10 @@ g2 0 a x 0 1m
 ro a 0 100k
 co a 0 2p
 * the break wire and its replica change by 0.4 %/K, so away from 27 C the wire is
-* not its nominal 7 Ohm
+* not its nominal 7 Ohm; 1 A of AC through the replica reads it at the run's temperature
 rwire a b 7 tc1=4m
 rreplica replica 0 7 tc1=4m
-vreplica replica 0 0
+ireplica 0 replica dc 0 ac 1
 cint b syn 3.2p
 cload b 0 0.15p
 cline syn 0 1p
@@ -50,9 +50,6 @@ foreach case 1 2 3
   alterparam brk=0
   reset
   option temp=$run_temp
-  op
-  let resistance = @rreplica[resistance]
-  set wire_ohm = "$&resistance"
   alter iseries acmag=1
   alter ishunt acmag=0
   ac dec 40 1k 10g
@@ -62,6 +59,7 @@ foreach case 1 2 3
   ac dec 40 1k 10g
   set load_node = b
   set driver_node = a
+  set replica_node = replica
   source benches/loop_gain.ngs
   echo "tian_margin_deg = $&margin"
 end

@@ -35,7 +35,7 @@ The ports and their ranges are listed in the datasheet (doc/datasheet.md, Ports)
 - The trains compare isyn, averaged over each clock period, with the equation whose gain, tau and baseline are fitted. The weight of each event is the charge that the synapse stand-in delivered. Periods within a pulse or the 30 ns after it are left out, and the error is the worst difference over the fitted peak. The train of small events reruns its deck without events and takes that run's isyn off period by period before the fit, because after the code change at 0.8 us the rest still settles by about a tenth of this train's peak.
 - The sum bench records a baseline without events, one event and the train, all from the same power-up, and compares the train with shifted copies of the single event.
 - The offset is the asymptote of the per-period means of vint over each code's last half tau (at least 8 periods), with the per-cycle ratio of the ideal leak, taken against the 0.4 V of the reference source. maltau_gm and the membrane see the mean, not the level at the strobe, which sits on the clock ripple and reads 5.8 to 7.2 mV higher at every code (offset bench of the signed-off circuit's CI run, 16 samples, extracted core), mostly from the phi1 lines, which couple 4.36 fF into vint in the extraction. The bench prints the strobed rest beside it, and that figure gates nothing.
-- The loop gain is found by Tian's method at the wire from the OTA output to the capacitor array, with the switches held in phi2 at code 15 and in phi1, and a bench-only 10 MOhm from vint to syn for the operating point. That wire is drawn as metal 1 under the resistor marker, and its resistance comes from a replica of its drawn width and length, because extraction renumbers it.
+- The loop gain is found by Tian's method at the wire from the OTA output to the capacitor array, with the switches held in phi2 at code 15 and in phi1, and a bench-only 10 MOhm from vint to syn for the operating point. That wire is drawn as metal 1 under the resistor marker. Extraction renumbers it, so its resistance is read from a replica of its drawn width and length that carries 1 A of AC in each AC run, which gives the resistance at the run's corner and temperature, where ngspice's instance parameter gives it at 27 C. tests/test_loop_gain.py checks the method against a direct break of a loop at 27 C and at 85 C with a wire that changes by 0.4 %/K.
 
 ## Results
 
@@ -50,7 +50,7 @@ The figures below come from the last `.ci/run` in a fresh clone (`make test`, so
 | swing_code1_extracted, the same in the drawn core's configuration (%) | ±8 | 0.04 | -0.05 | -0.18 | met |
 | swing_code15 and swing_code15_extracted (%) | ±8 | 1.71 | 1.10 | 0.35 | met |
 | sum_linearity at 1.62 V and 0 C (%) | ≤ 3 | 0.14 | 0.12 | 0.17 | met |
-| phase_margin (deg) | ≥ 60 | 73.4 | 79.5 | 63.0 | met |
+| phase_margin (deg) | ≥ 60 | 73.35 | 73.28 | 73.41 | met |
 | startup (us) | ≤ 2 | 1.02 | 1.13 | 0.91 | met |
 | offset_code1 to offset_code15, \|mean\| + 3 sigma of 16 samples (mV) | ±15 | 9.3 (code 4) to 12.0 (code 3) | | | met |
 | power (uW) | ≤ 800 | 668 | | | met |

@@ -55,7 +55,7 @@ Minimum and maximum are taken over the three corners of the specification (tt at
 | | trains at 12.5 MHz code 1 and 100 MHz code 15 | | 0.71 | | % of peak | CI, train_tt, extracted core |
 | C_int | | 2.761 | 3.279 | 3.864 | pF | model bench, extracted core |
 | C_s of bit 0, from the charge per cycle | code 1 | 17.36 | 20.64 | 24.27 | fF | model bench, extracted core |
-| Integrator phase margin | full bank, transconductor load | 63.0 | 73.4 | 79.5 | deg | CI, loop, extracted core |
+| Integrator phase margin | full bank, transconductor load | 73.28 | 73.35 | 73.41 | deg | CI, loop, extracted core |
 | OTA DC gain | vint = 0.4 V | 51.0 | 54.5 | 55.6 | dB | blocks, ota_dc, and crossings |
 | Rest of vint above vref, no mismatch | period mean, mean of codes 1, 2, 4 and 8 | | 0.43 | | mV | model bench at tt, extracted core |
 | Rest offset of vint, \|mean\| + 3 sigma | every code, 16 samples at tt | 9.3 | | 12.0 | mV | CI, offset, extracted core |
