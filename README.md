@@ -78,7 +78,7 @@ Each fault is a patch that `signoff run` applies to a copy of the project, and t
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| bias_narrow_pbias_diode | the pbias diode of maltau_bias drawn 6 um wide instead of 12 um, so the OTA tail carries about 168 uA instead of 90 uA and its NMOS cascodes keep about 11 uA at tt | phase_margin (40.5, 42.6 and 42.6 degrees at tt, slow_cold and fast_hot with `signoff sim` on the patched copy) |
+| bias_narrow_pbias_diode | the pbias diode of maltau_bias drawn 6 um wide instead of 12 um, so the OTA tail carries about 168 uA instead of 90 uA and its NMOS cascodes keep about 11 uA at tt | phase_margin (40.5, 42.6 and 42.6 degrees at tt, slow_cold and fast_hot, extracted core, in the last CI run's fault check) |
 | bias_narrow_reference_diode | the reference diode of maltau_bias drawn 2 um wide instead of 4 um, so every mirrored current doubles; the model's block runs read maltau_bias, and its supply current moves from 360 to 617 uA at tt | power (1128 uW at tt with `signoff sim` on the patched copy) |
 | bank_bit_slip | the bit table of the drawn bank gives one unit of bit 1 to bit 0, so code 1 switches two units and C_s at code 1 doubles | LVS of maltau_core |
 | switch_well_floats | the well tap strap of the S2 PMOS left out of the drawn switch cell | LVS of maltau_core |

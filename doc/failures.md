@@ -112,7 +112,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - Met on the way: narrow sinks on nbias run at another density than the W=4 unit (a W=0.8 sink carried 0.79 to 1.05 uA over the corners), so the folding line sink is W=2, L=5; 0.2 V of folding degeneration starved the local line at slow_cold; the degenerated mirror sinks went into triode on ncas and needed lvt cascodes on their own line; DAC weights drawn with nf fingers gave 0.8 LSB of DNL at slow_cold and fast_hot, because the kit scales its corner shift by a device's total width, so every unit is a separate device.
 
 ## Loop bench read the break wire at 27 C
-- Seen: the loop bench took the break resistance R from the replica's instance parameter, which ngspice gives with the corner's sheet resistance but at 27 C: 0.382 Ohm at slow_cold and 0.266 Ohm at fast_hot, where the same replica carrying a current reads 0.349 and 0.316 Ohm (a one-resistor deck at each corner). Tian's voltage ratio is -1 + R/v(load), so the loop gain near the crossover followed the error, and the bench gave 73.35, 79.53 and 63.02 degrees at tt, slow_cold and fast_hot (CI run of the signed-off circuit, extracted core). The planted fault bias_narrow_pbias_diode, then the pbias diode at 8 um, failed the row only at fast_hot (53.5 degrees), through the same error.
+- Seen: the loop bench took the break resistance R from the replica's instance parameter, which ngspice gives with the corner's sheet resistance but at 27 C: 0.382 Ohm at slow_cold and 0.266 Ohm at fast_hot, where the same replica carrying a current reads 0.349 and 0.316 Ohm (a one-resistor deck at each corner). Tian's voltage ratio is -1 + R/v(load), so the loop gain near the crossover followed the error, and the bench gave 73.35, 79.53 and 63.02 degrees at tt, slow_cold and fast_hot (CI run of the signed-off circuit, extracted core). The planted fault bias_narrow_pbias_diode, then the pbias diode at 8 um, failed the row only at fast_hot, through the same error.
 - Cause: the loop-gain script took R as a number from its caller, and its only test ran a fixed resistor at 27 C, so no case had a wire away from its 27 C value.
 - Shown first: the toy loop of tests/test_loop_gain.py at 85 C with a wire of 0.4 %/K, its R read from the instance parameter as the bench did, gave 62.7 degrees by Tian's method against 75.1 by the direct break, and the test failed.
 - Fix: the script reads R in each AC run as v(replica) with 1 A of AC through the replica, so R follows the run's corner and temperature. The toy now agrees with the direct break to 0.01 degree at 27 C and at 85 C. The loop bench gives 73.35, 73.28 and 73.41 degrees at tt, slow_cold and fast_hot (phi1, the lower state; phi2 74.3 to 74.7), `signoff sim` at each corner, extracted core.
