@@ -87,7 +87,7 @@ tests/faults/loop_no_dc_path.patch is applied by a Python test to a copy of the 
 
 ## Run time
 
-The table gives the wall time of each one-thread ngspice run, from its deck to its log, which is close to its CPU time. Except for train_small it comes from an earlier `.ci/run` of the same benches, which took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included. The last `.ci/run`, from which the results above come, ran on a machine whose one-thread runs take about 2.4 to 3 times as long (power alone 80 s against 33 s) and took 3579 s and 408 CPU minutes (user plus sys), so on that machine CI misses its aim of 30 minutes and 180 CPU minutes. The transient decks run with `.options klu`, which matched the default solver's figures at tt.
+The table gives the wall time of each one-thread ngspice run, from its deck to its log, which is close to its CPU time. Except for train_small it comes from an earlier `.ci/run` of the same benches, which took 1216 s of wall time and 122 CPU minutes (user plus sys) on 8 cores, tool installs included. The last `.ci/run`, from which the results above come, ran on a machine whose one-thread runs take about 2.4 to 3 times as long (power alone 80 s against 33 s) and took 3481 s and 389 CPU minutes (user plus sys), so on that machine CI misses its aim of 30 minutes and 180 CPU minutes. The transient decks run with `.options klu`, which matched the default solver's figures at tt.
 
 | Bench | Configuration | Clock periods | Runs | Seconds a run |
 |---|---|---|---|---|
